@@ -1,0 +1,25 @@
+* ronhold sfdr: 64 held samples of a full-scale 4.84375 GHz tone after 16 settling cycles
+
+.param fin=4.84375e9
+.include dut.inc
+.include input_coupled.inc
+.include clock_running.inc
+* every node for the Vce scan, and the Q1 emitter currents for the hold check
+.save all @q.xdut.xcore.xq1p.qnpn13g2[ie] @q.xdut.xcore.xq1n.qnpn13g2[ie]
+
+.control
+set num_threads=1
+
+* 300 mVpp differential at the pins
+ac lin 1 4.84375e9 4.84375e9
+let emf = 0.15/abs(v(inp)-v(inn))
+let emfn = -emf
+alter @vsp[sin] = [ 0 $&emf 4.84375e9 0 ]
+alter @vsn[sin] = [ 0 $&emfn 4.84375e9 0 ]
+
+tran 0.5p 8.1n 0 0.5p
+write sfdr.raw
+quit
+.endc
+
+.end

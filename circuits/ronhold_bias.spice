@@ -1,0 +1,11 @@
+* ronhold_bias: reference diode for every tail mirror
+
+.subckt ronhold_bias iref vbn vcc gnd
+* 100 uA reference; a tail of N x 100 uA is N of these fingers
+XMD iref iref gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
+
+* vbn filter
+* The diode's own noise would reach every tail at once, so we low-pass it at about 16 MHz.
+XRF iref vbn gnd rppd w=1u l=20u
+XCF vbn gnd cap_cmim w=30u l=30u
+.ends ronhold_bias

@@ -1,0 +1,126 @@
+* ronhold_core: switched emitter followers with trimmed feedthrough cancellation
+
+.subckt ronhold_core inp inn holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc gnd
+* followers Q1
+XQ1p vcc inp holdp gnd npn13G2 Nx=4   $ I_T1 = 4 mA at 1 mA per Nx
+XQ1n vcc inn holdn gnd npn13G2 Nx=4
+
+* steering pairs
+XQ3p holdp ckp tailp gnd npn13G2 Nx=4   $ track side
+XQ3n holdn ckp tailn gnd npn13G2 Nx=4
+XQ5p casp ckn tailp gnd npn13G2 Nx=4   $ hold side, steers I_T1 into R_L
+XQ5n casn ckn tailn gnd npn13G2 Nx=4
+* The hold-side HBT would see about 1.6 V in track, so a cascode takes the excess.
+XQ7p inp vcas casp gnd npn13G2 Nx=4
+XQ7n inn vcas casn gnd npn13G2 Nx=4
+* Keep-alive bleed: in track the cascode node would float on the off HBT's leakage,
+* which stalls the operating point and makes the next hold edge recharge it from nothing.
+XMKp casp vbn gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1   $ 50 uA
+XMKn casn vbn gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
+XMTp tailp vbn gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40   $ I_T1 = 4 mA
+XMTn tailn vbn gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40
+
+* hold capacitors
+XCHp holdp gnd cap_cmim w=10u l=10u   $ 150 fF, about 230 fF with the array and devices
+XCHn holdn gnd cap_cmim w=10u l=10u
+XCWHp holdp gnd cparasitic c=5f   $ wire estimate until drawn
+XCWHn holdn gnd cparasitic c=5f
+
+* cascode bias at vcc - 0.75 V
+XRCAS vcc vcas gnd rppd w=1u l=14u   $ 3.75 k at 200 uA
+XMCAS vcas vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=2   $ 200 uA
+XCCAS vcas gnd cap_cmim w=20u l=20u   $ AC ground for the cascode bases
+
+* array drivers
+* Each driver follows the opposite Q1 base, which carries the inverted signal,
+* so the array on this side cancels the C_BE of this side's Q1.
+XQDp cdp inn drvp gnd npn13G2 Nx=1   $ 1 mA
+XQDn cdn inp drvn gnd npn13G2 Nx=1
+XRCDp vcc cdp gnd rppd w=1u l=1.7u   $ 0.5 V drop, Vce under 1.4 V in hold
+XRCDn vcc cdn gnd rppd w=1u l=1.7u
+XMDp drvp vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10   $ 1 mA
+XMDn drvn vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10
+
+* fixed cancellation units
+XCFp holdp drvp cap_cmim w=1.6u l=1.6u   $ carries most of C_BE, code near 3
+XCFn holdn drvn cap_cmim w=1.6u l=1.6u
+
+* trim decoders
+XMI0a t0b trim0 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMI0b t0b trim0 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XMI0c s0 t0b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMI0d s0 t0b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XMI1a t1b trim1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMI1b t1b trim1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XMI1c s1 t1b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMI1d s1 t1b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XMI2a t2b trim2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMI2b t2b trim2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XMI2c s2 t2b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMI2d s2 t2b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XMI3a t3b trim3 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMI3b t3b trim3 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XMI3c s3 t3b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMI3d s3 t3b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+
+* p-side array, one instance a unit
+* A selected bit ties its far plates to the driver through an NMOS with its gate at vcc,
+* because a PMOS there has too little drive at the driver's level and lags by about 50 degrees.
+* An unselected bit parks them at vcc through a PMOS, so the hold node sees every unit at every code.
+XA0p_0 holdp fp0p cap_cmim w=1.2u l=1.2u
+XA1p_0 holdp fp1p cap_cmim w=1.2u l=1.2u
+XA1p_1 holdp fp1p cap_cmim w=1.2u l=1.2u
+XA2p_0 holdp fp2p cap_cmim w=1.2u l=1.2u
+XA2p_1 holdp fp2p cap_cmim w=1.2u l=1.2u
+XA2p_2 holdp fp2p cap_cmim w=1.2u l=1.2u
+XA2p_3 holdp fp2p cap_cmim w=1.2u l=1.2u
+XA3p_0 holdp fp3p cap_cmim w=1.2u l=1.2u
+XA3p_1 holdp fp3p cap_cmim w=1.2u l=1.2u
+XA3p_2 holdp fp3p cap_cmim w=1.2u l=1.2u
+XA3p_3 holdp fp3p cap_cmim w=1.2u l=1.2u
+XA3p_4 holdp fp3p cap_cmim w=1.2u l=1.2u
+XA3p_5 holdp fp3p cap_cmim w=1.2u l=1.2u
+XA3p_6 holdp fp3p cap_cmim w=1.2u l=1.2u
+XA3p_7 holdp fp3p cap_cmim w=1.2u l=1.2u
+XSN0p fp0p s0 drvp gnd sg13_hv_nmos w=2u l=0.45u ng=1   $ R_on x (C_u + C_par) under 10 ps
+XSN1p fp1p s1 drvp gnd sg13_hv_nmos w=4u l=0.45u ng=1   $ widths follow the units
+XSN2p fp2p s2 drvp gnd sg13_hv_nmos w=8u l=0.45u ng=2
+XSN3p fp3p s3 drvp gnd sg13_hv_nmos w=16u l=0.45u ng=4
+XSP0p fp0p s0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1   $ parks an unselected bit
+XSP1p fp1p s1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XSP2p fp2p s2 vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
+XSP3p fp3p s3 vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
+XCW0p fp0p gnd cparasitic c=2f   $ far-plate wire estimates
+XCW1p fp1p gnd cparasitic c=2f
+XCW2p fp2p gnd cparasitic c=2f
+XCW3p fp3p gnd cparasitic c=2f
+
+* n-side array, the mirror image
+XA0n_0 holdn fp0n cap_cmim w=1.2u l=1.2u
+XA1n_0 holdn fp1n cap_cmim w=1.2u l=1.2u
+XA1n_1 holdn fp1n cap_cmim w=1.2u l=1.2u
+XA2n_0 holdn fp2n cap_cmim w=1.2u l=1.2u
+XA2n_1 holdn fp2n cap_cmim w=1.2u l=1.2u
+XA2n_2 holdn fp2n cap_cmim w=1.2u l=1.2u
+XA2n_3 holdn fp2n cap_cmim w=1.2u l=1.2u
+XA3n_0 holdn fp3n cap_cmim w=1.2u l=1.2u
+XA3n_1 holdn fp3n cap_cmim w=1.2u l=1.2u
+XA3n_2 holdn fp3n cap_cmim w=1.2u l=1.2u
+XA3n_3 holdn fp3n cap_cmim w=1.2u l=1.2u
+XA3n_4 holdn fp3n cap_cmim w=1.2u l=1.2u
+XA3n_5 holdn fp3n cap_cmim w=1.2u l=1.2u
+XA3n_6 holdn fp3n cap_cmim w=1.2u l=1.2u
+XA3n_7 holdn fp3n cap_cmim w=1.2u l=1.2u
+XSN0n fp0n s0 drvn gnd sg13_hv_nmos w=2u l=0.45u ng=1
+XSN1n fp1n s1 drvn gnd sg13_hv_nmos w=4u l=0.45u ng=1
+XSN2n fp2n s2 drvn gnd sg13_hv_nmos w=8u l=0.45u ng=2
+XSN3n fp3n s3 drvn gnd sg13_hv_nmos w=16u l=0.45u ng=4
+XSP0n fp0n s0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
+XSP1n fp1n s1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XSP2n fp2n s2 vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
+XSP3n fp3n s3 vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
+XCW0n fp0n gnd cparasitic c=2f
+XCW1n fp1n gnd cparasitic c=2f
+XCW2n fp2n gnd cparasitic c=2f
+XCW3n fp3n gnd cparasitic c=2f
+.ends ronhold_core

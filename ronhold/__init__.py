@@ -1,0 +1,1 @@
+"""Measurements for the ronhold track-and-hold testbenches."""

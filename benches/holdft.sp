@@ -3,14 +3,14 @@
 .param fin=4.84375e9
 * The single track-to-hold edge puts the core's sampling instant at the trough of the
 * p-side Q1 base, where Q1 comes nearest to turning back on. Hold lasts 0.55 ns.
-.param t_edge=1.5n
+.param t_edge=1.49n
 .include dut.inc
 .include input_coupled.inc
 Vckp sckp 0 pwl(0 {vdd+0.2} {t_edge-10p} {vdd+0.2} {t_edge+10p} {vdd-0.2})
 Vckn sckn 0 pwl(0 {vdd-0.2} {t_edge-10p} {vdd-0.2} {t_edge+10p} {vdd+0.2})
 Rckp sckp ckinp 50
 Rckn sckn ckinn 50
-.save v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn) @q.xdut.xcore.xq1p.qnpn13g2[ie] @q.xdut.xcore.xq1n.qnpn13g2[ie]
+.save v(inp) v(inn) v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn) @q.xdut.xcore.xq1p.qnpn13g2[ie] @q.xdut.xcore.xq1n.qnpn13g2[ie]
 
 .control
 set num_threads=1
@@ -27,6 +27,8 @@ write holdft.raw v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn)
 * untrimmed: only the fixed units cancel
 alterparam trim_code=0
 reset
+let emf = ac1.emf
+let emfn = -emf
 alter @vsp[sin] = [ 0 $&emf 4.84375e9 0 ]
 alter @vsn[sin] = [ 0 $&emfn 4.84375e9 0 ]
 tran 0.5p 2.06n 0 0.5p

@@ -34,12 +34,20 @@ XCCAS vcas gnd cap_cmim w=20u l=20u   $ AC ground for the cascode bases
 * array drivers
 * Each driver follows the opposite Q1 base, which carries the inverted signal,
 * so the array on this side cancels the C_BE of this side's Q1.
-XQDp cdp inn drvp gnd npn13G2 Nx=1   $ 1 mA
-XQDn cdn inp drvn gnd npn13G2 Nx=1
-XRCDp vcc cdp gnd rppd w=1u l=1.7u   $ 0.5 V drop, Vce under 1.4 V in hold
-XRCDn vcc cdn gnd rppd w=1u l=1.7u
-XMDp drvp vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10   $ 1 mA
-XMDn drvn vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10
+XQDp cdp inn drvp gnd npn13G2 Nx=2   $ 2 mA at 1 mA per Nx
+XQDn cdn inp drvn gnd npn13G2 Nx=2
+* A follower from vcc holds each driver's collector one V_BE down, so its Vce stays between
+* 0.3 V in track and 1.15 V in hold while the emitter rides the 0.56 V hold step.
+* Its base is fed through 160 ohm: a junction straight across vcc lets the operating point's
+* gmin stepping push amperes through it, and self-heating then diverges.
+XQKp vcc kp cdp gnd npn13G2 Nx=2
+XQKn vcc kn cdn gnd npn13G2 Nx=2
+XRKp vcc kp gnd rppd w=2u l=0.6u
+XRKn vcc kn gnd rppd w=2u l=0.6u
+* A resistor pulls the drivers down, because a 2 mA mirror would hang about 100 fF of
+* drain on the node and stretch the hold step's fall to some 70 ps.
+XRDp drvp gnd gnd rppd w=1u l=3.4u   $ 950 ohm, 2 mA at the track level
+XRDn drvn gnd gnd rppd w=1u l=3.4u
 
 * fixed cancellation units
 XCFp holdp drvp cap_cmim w=1.6u l=1.6u   $ carries most of C_BE, code near 3
@@ -66,6 +74,7 @@ XMI3d s3 t3b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 * p-side array, one instance a unit
 * A selected bit ties its far plates to the driver through an NMOS with its gate at vcc,
 * because a PMOS there has too little drive at the driver's level and lags by about 50 degrees.
+* In hold the NMOS has at least 1.8 V of gate drive at every corner.
 * An unselected bit parks them at vcc through a PMOS, so the hold node sees every unit at every code.
 XA0p_0 holdp fp0p cap_cmim w=1.2u l=1.2u
 XA1p_0 holdp fp1p cap_cmim w=1.2u l=1.2u
@@ -82,14 +91,14 @@ XA3p_4 holdp fp3p cap_cmim w=1.2u l=1.2u
 XA3p_5 holdp fp3p cap_cmim w=1.2u l=1.2u
 XA3p_6 holdp fp3p cap_cmim w=1.2u l=1.2u
 XA3p_7 holdp fp3p cap_cmim w=1.2u l=1.2u
-XSN0p fp0p s0 drvp gnd sg13_hv_nmos w=2u l=0.45u ng=1   $ R_on x (C_u + C_par) under 10 ps
-XSN1p fp1p s1 drvp gnd sg13_hv_nmos w=4u l=0.45u ng=1   $ widths follow the units
-XSN2p fp2p s2 drvp gnd sg13_hv_nmos w=8u l=0.45u ng=2
-XSN3p fp3p s3 drvp gnd sg13_hv_nmos w=16u l=0.45u ng=4
-XSP0p fp0p s0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1   $ parks an unselected bit
-XSP1p fp1p s1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XSP2p fp2p s2 vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XSP3p fp3p s3 vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
+XSN0p fp0p s0 drvp gnd sg13_hv_nmos w=4u l=0.45u ng=1   $ R_on x (C_u + C_par) near 6 ps in hold
+XSN1p fp1p s1 drvp gnd sg13_hv_nmos w=8u l=0.45u ng=2   $ widths follow the units
+XSN2p fp2p s2 drvp gnd sg13_hv_nmos w=16u l=0.45u ng=4
+XSN3p fp3p s3 drvp gnd sg13_hv_nmos w=32u l=0.45u ng=8
+XSP0p fp0p s0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1   $ parks an unselected bit; kept small for the far plate's sake
+XSP1p fp1p s1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
+XSP2p fp2p s2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XSP3p fp3p s3 vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 XCW0p fp0p gnd cparasitic c=2f   $ far-plate wire estimates
 XCW1p fp1p gnd cparasitic c=2f
 XCW2p fp2p gnd cparasitic c=2f
@@ -111,14 +120,14 @@ XA3n_4 holdn fp3n cap_cmim w=1.2u l=1.2u
 XA3n_5 holdn fp3n cap_cmim w=1.2u l=1.2u
 XA3n_6 holdn fp3n cap_cmim w=1.2u l=1.2u
 XA3n_7 holdn fp3n cap_cmim w=1.2u l=1.2u
-XSN0n fp0n s0 drvn gnd sg13_hv_nmos w=2u l=0.45u ng=1
-XSN1n fp1n s1 drvn gnd sg13_hv_nmos w=4u l=0.45u ng=1
-XSN2n fp2n s2 drvn gnd sg13_hv_nmos w=8u l=0.45u ng=2
-XSN3n fp3n s3 drvn gnd sg13_hv_nmos w=16u l=0.45u ng=4
+XSN0n fp0n s0 drvn gnd sg13_hv_nmos w=4u l=0.45u ng=1
+XSN1n fp1n s1 drvn gnd sg13_hv_nmos w=8u l=0.45u ng=2
+XSN2n fp2n s2 drvn gnd sg13_hv_nmos w=16u l=0.45u ng=4
+XSN3n fp3n s3 drvn gnd sg13_hv_nmos w=32u l=0.45u ng=8
 XSP0n fp0n s0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
-XSP1n fp1n s1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XSP2n fp2n s2 vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XSP3n fp3n s3 vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
+XSP1n fp1n s1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
+XSP2n fp2n s2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+XSP3n fp3n s3 vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 XCW0n fp0n gnd cparasitic c=2f
 XCW1n fp1n gnd cparasitic c=2f
 XCW2n fp2n gnd cparasitic c=2f

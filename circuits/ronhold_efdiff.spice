@@ -1,32 +1,21 @@
-* ronhold_efdiff: follower, degenerated pair and the SEF hold pull-down
+* ronhold_efdiff: degenerated pair and the SEF hold pull-down
 
 .subckt ronhold_efdiff inp inn outp outn vbn vcc gnd
-* input followers
-XQEp cep inp ep gnd npn13G2 Nx=1   $ 1 mA, low load on the input stage
-XQEn cen inn en gnd npn13G2 Nx=1
-XRCEp vcc cep gnd rppd w=1u l=1.7u   $ 0.5 V drop keeps Vce under 1.4 V
-XRCEn vcc cen gnd rppd w=1u l=1.7u
-XMEp ep vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10   $ 1 mA
-XMEn en vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10
-
-* degenerated pair
-* R_E carries no DC, since each emitter has its own tail; so the tails keep their headroom.
-XQDp cdp ep sp gnd npn13G2 Nx=2   $ 2 mA a side, 1 mA per Nx
-XQDn cdn en sn gnd npn13G2 Nx=2
-XRE sp sn gnd rppd w=1u l=1.3u   $ about 400 ohm, gain near 0.65
-XMTp sp vbn gnd gnd sg13_hv_nmos w=200u l=0.5u ng=20   $ 2 mA
-XMTn sn vbn gnd gnd sg13_hv_nmos w=200u l=0.5u ng=20
-
-* cascodes, crossed so the stage does not invert
-XQCp outn vcas cdp gnd npn13G2 Nx=2   $ holds the pair's Vce near 1 V
-XQCn outp vcas cdn gnd npn13G2 Nx=2
+* degenerated pair, straight on the input stage's collectors
+* The degeneration is a T to one shared tail. Its mirror's drain capacitance then sits on a
+* common-mode node; per-side mirrors put about 100 fF on each emitter, bypassed the
+* degeneration above 3 GHz and peaked the response by 5.5 dB at 15 GHz. Without a follower
+* in front the emitters sit high enough for the T's DC drop, and the degenerated pair loads
+* the input stage with only a few fF.
+* The collectors sit on the R_L nodes with no cascode: 3 mA puts 0.42 V across R_L, which
+* keeps the pair's Vce near 1.4 V in track, and a cascode would saturate in hold.
+XQDp outn inp sp gnd npn13G2 Nx=4   $ 3 mA a side, under 1 mA per Nx
+XQDn outp inn sn gnd npn13G2 Nx=4
+XREp sp tail gnd rppd w=2u l=1.16u   $ 185 ohm, unity gain from the pins to the Q1 bases
+XREn sn tail gnd rppd w=2u l=1.16u
+XMT tail vbn gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60   $ 6 mA
 
 * loads, also the hold pull-down: I_T1 x R_L = 4 mA x 140 ohm = 0.56 V
 XRLp vcc outp gnd rppd w=4u l=1.9u   $ 140 ohm
 XRLn vcc outn gnd rppd w=4u l=1.9u
-
-* cascode bias at vcc - 0.8 V
-XRCAS vcc vcas gnd rppd w=1u l=15u   $ 4 k at 200 uA
-XMCAS vcas vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=2   $ 200 uA
-XCCAS vcas gnd cap_cmim w=20u l=20u   $ AC ground for the cascode bases
 .ends ronhold_efdiff

@@ -24,13 +24,16 @@ SFDR_CYCLES = 31
 FULL_SCALE_MVPP = 300.0
 FULL_SCALE_FLOOR_MVPP = 297.0
 
-HOLD_PHASE_PS = (5.0, 45.0)
+# Q1 is judged from 15 ps into hold, once the base's 0.56 V step has passed; before that its
+# emitter current is the step's displacement current through C_BE, not conduction.
+HOLD_PHASE_PS = (15.0, 45.0)
 DROOP_CROSSINGS = 8
 DROOP_WINDOW_PS = (15.0, 40.0)
 FT_TRACK_GAP_PS = 20.0
 FT_HOLD_GAP_PS = 100.0
 FT_PERIODS = 2
 NOISE_BAND_HZ = (10e6, 10e9)
+TRIM_ENDS = (0, 15)
 
 Q1_VECTORS = ("xq1p.qnpn13g2[ie]", "xq1n.qnpn13g2[ie]")
 TRACK_HBT_VECTORS = ("xq3p.qnpn13g2[ic]", "xq3n.qnpn13g2[ic]")
@@ -53,13 +56,13 @@ def core_clock(plot):
     return plot["v(xdut.ckp)"] - plot["v(xdut.ckn)"]
 
 
-def record_edges(t, clock, what):
-    """The RECORD track-to-hold crossings after SETTLE_CYCLES, checked against CLOCK_HZ."""
+def record_edges(t, clock, what, settle=SETTLE_CYCLES):
+    """The RECORD track-to-hold crossings after the settling ones, checked against CLOCK_HZ."""
     edges = measure.crossings(t, clock, falling=True)
-    needed = SETTLE_CYCLES + RECORD
+    needed = settle + RECORD
     if len(edges) < needed:
         raise BenchError(f"{what}: {len(edges)} track-to-hold crossings, {needed} needed")
-    edges = edges[SETTLE_CYCLES:needed]
+    edges = edges[settle:needed]
 
     # A wrong clock vector or a glitching clock must not pass as coherent sampling.
     spacing = np.diff(edges)
@@ -99,10 +102,10 @@ def bench_function(folder):
             ("reads", len(values))]
 
 
-def bench_sfdr(folder):
+def bench_sfdr(folder, settle=SETTLE_CYCLES):
     plot = read_plot(folder / "sfdr.raw")
     t = plot["time"]
-    edges = record_edges(t, pin_clock(plot), "sfdr")
+    edges = record_edges(t, pin_clock(plot), "sfdr", settle)
     samples = measure.read_at(t, plot["v(outp)"] - plot["v(outn)"], edges + READ_DELAY_PS * PS)
     start, stop = edges[0], edges[0] + RECORD * PERIOD
 
@@ -187,9 +190,15 @@ def _ac_plot(path):
 def bench_track(folder):
     plot = _ac_plot(folder / "track.raw")
     freq, gain = plot["frequency"], plot["v(outp)"] - plot["v(outn)"]
-    return [("bw_ghz", measure.bandwidth_ghz(freq, gain)),
-            ("peaking_db", measure.peaking_db(freq, gain)),
-            ("gain_db", measure.gain_db(freq, gain))]
+    figures = [("bw_ghz", measure.bandwidth_ghz(freq, gain)),
+               ("peaking_db", measure.peaking_db(freq, gain)),
+               ("gain_db", measure.gain_db(freq, gain))]
+
+    # both ends of the trim array, to show that the code does not move the bandwidth
+    for code in TRIM_ENDS:
+        plot = _ac_plot(folder / f"track{code}.raw")
+        figures.append((f"bw_code{code}_ghz", measure.bandwidth_ghz(plot["frequency"], plot["v(outp)"] - plot["v(outn)"])))
+    return figures
 
 
 def bench_sparam(folder):
@@ -207,17 +216,23 @@ def bench_noise(folder):
     path = folder / "noise.raw"
     spectrum = read_plot(path, holding="onoise_spectrum")
     response = read_plot(path, holding="v(outp)")
-    freq = spectrum["frequency"]
-    if len(freq) != len(response["frequency"]) or not np.allclose(
-            freq, np.real(response["frequency"]), rtol=1e-9, atol=0):
-        raise BenchError(f"{path}: the noise and AC plots are not on the same frequencies")
+    freq = np.real(spectrum["frequency"])
+    ac_freq = np.real(response["frequency"])
 
+    # ngspice spaces .noise and .ac points a little differently, so the gain is
+    # interpolated in log frequency onto the noise points.
+    if ac_freq[0] > NOISE_BAND_HZ[0] * (1 + 1e-9) or ac_freq[-1] < NOISE_BAND_HZ[1] * (1 - 1e-9):
+        raise BenchError(f"{path}: the AC sweep {ac_freq[0]:.4g} to {ac_freq[-1]:.4g} Hz does not cover "
+                         f"the noise band {NOISE_BAND_HZ[0]:.4g} to {NOISE_BAND_HZ[1]:.4g} Hz")
+    if np.any(np.diff(ac_freq) <= 0):
+        raise BenchError(f"{path}: the AC frequencies do not rise")
     pins = response["v(inp)"] - response["v(inn)"]
     if np.any(pins == 0):
         raise BenchError(f"{path}: no differential signal at the pins")
     gain = np.abs((response["v(outp)"] - response["v(outn)"]) / pins)
     if np.any(gain == 0):
         raise BenchError(f"{path}: no gain from the pins to the output")
+    gain = np.interp(np.log(freq), np.log(ac_freq), gain)
     density = spectrum["onoise_spectrum"] / gain
     return [("vn_uvrms", measure.integrated_noise_uvrms(freq, density, *NOISE_BAND_HZ)),
             "vn_uvrms is an estimate from .noise in track mode, referred to the pins"]
@@ -266,12 +281,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ronhold.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else the current one)")
+    parser.add_argument("--settle", type=int, help=f"settling clock cycles of an sfdr record (default {SETTLE_CYCLES})")
     arguments = parser.parse_args(argv)
+    if arguments.settle is not None and arguments.bench != "sfdr":
+        parser.error("--settle applies to the sfdr bench only")
     folder = Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or ".")
 
     # Figures are printed only once every figure of the bench has been measured.
     try:
-        lines = format_lines(BENCHES[arguments.bench](folder))
+        extra = {} if arguments.settle is None else {"settle": arguments.settle}
+        lines = format_lines(BENCHES[arguments.bench](folder, **extra))
     except ValueError as error:
         print(f"ronhold.post {arguments.bench}: {error}", file=sys.stderr)
         return 1

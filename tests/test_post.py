@@ -327,11 +327,12 @@ def test_droop_fails_on_too_few_crossings(tmp_path, capsys):
 
 # track
 
-def write_track(folder, gain):
+def write_track(folder, gain, ends=(lambda freq: 1 / (1 + 1j * freq / 20e9),) * 2):
     freq = np.logspace(7, 11, 161)
-    outp, outn = split(gain(freq), 1.0)
-    write_raw(folder / "track.raw", [("frequency", freq.astype(complex)), ("v(outp)", outp),
-                                     ("v(outn)", outn)], plotname="AC Analysis")
+    for name, response in (("track", gain), ("track0", ends[0]), ("track15", ends[1])):
+        outp, outn = split(response(freq), 1.0)
+        write_raw(folder / f"{name}.raw", [("frequency", freq.astype(complex)), ("v(outp)", outp),
+                                           ("v(outn)", outn)], plotname="AC Analysis")
 
 
 def test_track_one_pole(tmp_path, capsys):
@@ -351,6 +352,24 @@ def test_track_peaked(tmp_path, capsys):
     result = figures(out)
     assert result["bw_ghz"] == pytest.approx(12 * 1.27202, rel=2e-3)
     assert result["peaking_db"] == pytest.approx(1.2494, abs=0.02)
+
+
+def test_track_ends_of_the_array(tmp_path, capsys):
+    write_track(tmp_path, lambda freq: 1 / (1 + 1j * freq / 15e9),
+                (lambda freq: 1 / (1 + 1j * freq / 16e9), lambda freq: 1 / (1 + 1j * freq / 13e9)))
+    code, out, err = run(tmp_path, "track", capsys)
+    assert code == 0, err
+    result = figures(out)
+    assert result["bw_code0_ghz"] == pytest.approx(16.0, rel=2e-3)
+    assert result["bw_code15_ghz"] == pytest.approx(13.0, rel=2e-3)
+
+
+def test_track_needs_both_array_ends(tmp_path, capsys):
+    write_track(tmp_path, lambda freq: 1 / (1 + 1j * freq / 15e9))
+    (tmp_path / "track15.raw").unlink()
+    code, out, err = run(tmp_path, "track", capsys)
+    assert code != 0 and out == ""
+    assert "track15.raw" in err
 
 
 def test_track_needs_an_ac_plot(tmp_path, capsys):
@@ -436,11 +455,18 @@ def test_noise_referred_to_the_pins(tmp_path, capsys):
     assert any("estimate from .noise" in line and "=" not in line for line in out.splitlines())
 
 
-def test_noise_needs_matching_frequencies(tmp_path, capsys):
+def test_noise_on_a_shifted_ac_grid(tmp_path, capsys):
     write_noise(tmp_path, ac_freq=np.logspace(6, 11, 51) * 1.01)
     code, out, err = run(tmp_path, "noise", capsys)
+    assert code == 0, err
+    assert figures(out)["vn_uvrms"] == pytest.approx(math.sqrt(1e-16 * (10e9 - 10e6)) * 1e6, rel=1e-3)
+
+
+def test_noise_needs_an_ac_sweep_over_the_band(tmp_path, capsys):
+    write_noise(tmp_path, ac_freq=np.logspace(8, 11, 31))
+    code, out, err = run(tmp_path, "noise", capsys)
     assert code != 0 and out == ""
-    assert "same frequencies" in err
+    assert "does not cover" in err
 
 
 # step
@@ -502,7 +528,7 @@ def test_command_line_with_signoff_dir(tmp_path):
                             env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["bw_ghz", "peaking_db", "gain_db"]
+    assert [line.split(" = ")[0] for line in lines] == ["bw_ghz", "peaking_db", "gain_db", "bw_code0_ghz", "bw_code15_ghz"]
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
 
     environment["SIGNOFF_DIR"] = str(tmp_path / "elsewhere")

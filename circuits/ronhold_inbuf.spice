@@ -34,7 +34,10 @@ XMT tail vbn gnd gnd sg13_hv_nmos w=700u l=0.5u ng=70
 XRXP inp cm gnd rppd w=4u l=1.27u
 XRXN inn cm gnd rppd w=4u l=1.27u
 * cm sits one V_BE below vcc, close to the pins' own bias
-XQX vcc vcc cm gnd npn13G2 Nx=1
+* The follower's base is fed through 160 ohm rather than tied to vcc: a junction straight
+* across vcc lets gmin stepping drive amperes through it, and self-heating then diverges.
+XQX vcc kx cm gnd npn13G2 Nx=1
+XRKX vcc kx gnd rppd w=2u l=0.6u
 * 1 mA keeps cm near 25 ohm
 XMX cm vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10
 

@@ -8,9 +8,13 @@
 * in front the emitters sit high enough for the T's DC drop, and the degenerated pair loads
 * the input stage with only a few fF.
 * The collectors sit on the R_L nodes with no cascode: 3 mA puts 0.42 V across R_L, which
-* keeps the pair's Vce near 1.4 V in track, and a cascode would saturate in hold.
-XQDp outn inp sp gnd npn13G2 Nx=4   $ 3 mA a side, under 1 mA per Nx
-XQDn outp inn sn gnd npn13G2 Nx=4
+* keeps the pair's Vce near 1.25 V in track, and a cascode would saturate in hold.
+XQDp cdp inp sp gnd npn13G2 Nx=4   $ 3 mA a side, under 1 mA per Nx
+XQDn cdn inn sn gnd npn13G2 Nx=4
+* 50 ohm in each collector takes 0.15 V off the pair's Vce without touching the current
+* that it delivers into R_L.
+XRCp cdp outn gnd rppd w=4u l=0.5u
+XRCn cdn outp gnd rppd w=4u l=0.5u
 XREp sp tail gnd rppd w=2u l=1.16u   $ 185 ohm, unity gain from the pins to the Q1 bases
 XREn sn tail gnd rppd w=2u l=1.16u
 XMT tail vbn gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60   $ 6 mA

@@ -3,7 +3,7 @@
 .param fin=4.84375e9
 * The single track-to-hold edge puts the core's sampling instant at the trough of the
 * p-side Q1 base, where Q1 comes nearest to turning back on. Hold lasts 0.55 ns.
-.param t_edge=1.49n
+.param t_edge=1.5016n
 .include dut.inc
 .include input_coupled.inc
 Vckp sckp 0 pwl(0 {vdd+0.2} {t_edge-10p} {vdd+0.2} {t_edge+10p} {vdd-0.2})

@@ -12,7 +12,7 @@ CODE_FILE = ROOT / "benches" / "trim_code.inc"
 RESULTS = ROOT / "doc" / "results.rst"
 BEGIN = ".. trim table begins (written by scripts/trim.py)"
 END = ".. trim table ends"
-LINE = re.compile(r"^holdft tt trim_code=(\d+): (.*)$", re.M)
+LINE = re.compile(r"^holdft tt trim_code=(\d+)(?:\.0)?: (.*)$", re.M)
 
 
 class TrimError(RuntimeError):
@@ -23,9 +23,15 @@ def sweep(out):
     command = ["signoff", "sim", "signoff/ronhold.toml", "holdft", "--corner", "tt", "--samples", "0",
                "--at", "trim_code=" + ",".join(map(str, CODES)), "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
+
+    # signoff sim exits 1 when a code misses the row, which most codes do; only a run that
+    # left some code without its figures is a failure, and parse() finds that.
+    if done.returncode not in (0, 1):
         raise TrimError(f"{' '.join(command)} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
-    return parse(done.stdout)
+    try:
+        return parse(done.stdout)
+    except TrimError as error:
+        raise TrimError(f"{error}\n{done.stdout}{done.stderr}") from None
 
 
 def parse(text):

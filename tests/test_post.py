@@ -24,8 +24,8 @@ def amplitude(dbc):
     return 10 ** (dbc / 20)
 
 
-def run(folder, bench, capsys):
-    code = post.main([bench, "--dir", str(folder)])
+def run(folder, bench, capsys, *options):
+    code = post.main([bench, "--dir", str(folder), *options])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
@@ -539,3 +539,13 @@ def test_command_line_with_signoff_dir(tmp_path):
                              str(tmp_path)], cwd=ROOT, env=environment, capture_output=True,
                             text=True, timeout=60)
     assert result.returncode == 0, result.stderr
+
+
+def test_sfdr_settle_option_moves_the_record(tmp_path, capsys):
+    """--settle skips that many clock cycles; a record too short for it must fail."""
+    write_sfdr(tmp_path)
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code == 0, err
+    code, out, err = run(tmp_path, "sfdr", capsys, "--settle", "150")
+    assert code != 0 and out == ""
+    assert "crossings" in err

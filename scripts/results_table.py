@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Write the README's results table from the last `signoff run signoff/ronhold.toml`."""
+
+import csv
+import datetime
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORT = ROOT / "build" / "signoff" / "ronhold" / "report.json"
+VALUES = ROOT / "build" / "signoff" / "ronhold" / "spec" / "values.csv"
+LIMITS = ROOT / "signoff" / "ronhold.limits.toml"
+README = ROOT / "README.md"
+BEGIN = "<!-- results table begins: written by scripts/results_table.py -->"
+END = "<!-- results table ends -->"
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+
+
+def rows():
+    import tomllib
+    return tomllib.loads(LIMITS.read_text())["spec"]
+
+
+def limit(row):
+    bounds = []
+    if "min" in row:
+        bounds.append(f">= {row['min']:g}")
+    if "max" in row:
+        bounds.append(f"<= {row['max']:g}")
+    return (" and ".join(bounds) + " " + row.get("unit", "")).rstrip()
+
+
+def figures():
+    found = {}
+    with VALUES.open() as stream:
+        for line in csv.DictReader(stream):
+            where = line["where"]
+            corner = "mismatch" if "sample" in where else where.split()[0]
+            found.setdefault(line["row"], {}).setdefault(corner, []).append(float(line["value"]))
+    return found
+
+
+def status(report, name, stretch):
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    item = items.get(name)
+    if stretch:
+        return "stretch, not gating"
+    if item is None:
+        return "not run"
+    return {"pass": "met", "fail": "pending", "error": "pending"}.get(item["status"], item["status"])
+
+
+def cell(values, row):
+    if not values:
+        return ""
+    worst = min(values) if "min" in row else max(values)
+    text = f"{worst:.4g}"
+    return text if len(values) == 1 else f"{text} (worst of {len(values)})"
+
+
+def table(report):
+    found = figures()
+    lines = ["| Row | Limit | tt | slow_cold | slow_hot | fast_hot | mismatch (tt) | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows():
+        values = found.get(row["name"], {})
+        cells = [cell(values.get(corner, []), row) for corner in (*CORNERS, "mismatch")]
+        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {status(report, row['name'], row.get('stretch'))} |")
+    made = datetime.datetime.fromtimestamp(REPORT.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
+    lines += ["", f"Run: `signoff run signoff/ronhold.toml` (signoff {report['version']}) on {made}, verdict "
+              f"{report['verdict']}; every figure is from the schematic with estimated wire loads, since no block is drawn yet."]
+    return "\n".join(lines)
+
+
+def main():
+    for path in (REPORT, VALUES, LIMITS, README):
+        if not path.is_file():
+            print(f"results_table: {path} is missing; run `signoff run signoff/ronhold.toml` first", file=sys.stderr)
+            return 1
+    report = json.loads(REPORT.read_text())
+    text = README.read_text()
+    if BEGIN not in text or END not in text:
+        print(f"results_table: {README} lacks the table markers", file=sys.stderr)
+        return 1
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    README.write_text(head + BEGIN + "\n" + table(report) + "\n" + END + tail)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+# ronhold
+
+ronhold is a 10 GS/s switched-emitter-follower track-and-hold for the full-rate ADC of a
+DSP-equalized 10 Gb/s multimode-fibre receiver, built on IHP SG13G2 with npn13G2 HBTs and
+sg13_hv MOS. It takes a 300 mVpp differential input from 50 ohm, samples it on a 10 GHz
+differential clock and drives four comparator input pairs. Hold-mode feedthrough through the
+sampling followers' base-emitter capacitance is cancelled by a fixed unit and a 4-bit trimmed
+cap_cmim array on each side, cross-coupled from the opposite side's signal. Its main figure is
+SFDR near Nyquist.
+
+```
+ inp,inn ──► inbuf ──► efdiff ──► core ─────────────────► outbuf ──► 4 × comparator pair
+  50 Ω        shunt     degenerated SEF, C_H, array          degenerated pair,
+  source      feedback  pair, R_L   drivers, 4-bit arrays     cascode, followers
+                                     ▲ ckp,ckn     ▲ trim0..trim3
+ ckinp,ckinn ──► clktree ────────────┘             pins
+ iref ──► bias ──► vbn to every tail
+```
+
+## Results
+
+<!-- results table begins: written by scripts/results_table.py -->
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | mismatch (tt) | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt | >= 30 dB | 43.85 |  |  |  |  | met |
+| function | >= 30 dB | 43.85 | 38.77 | 43.7 | 44.26 |  | met |
+| track_bw | >= 12 GHz | 21.47 | 17.74 | 16.2 | 25.35 |  | met |
+| sfdr | >= 38 dB | 54.22 | 52.2 | 56 | 56.31 |  | met |
+| sfdr_mismatch | >= 38 dB |  |  |  |  | 52.98 (worst of 5) | met |
+| holdft | <= -34 dB | -40.68 | -41.33 | -38.22 | -38.86 |  | met |
+| holdft_mismatch | <= -34 dB |  |  |  |  | -37.43 (worst of 10) | met |
+| droop | <= 3 mV | 16.72 | 36.98 | 36.98 | 11.12 |  | pending |
+| s11 | <= -10 dB | -14.39 | -12.57 | -12.43 | -16.9 |  | met |
+| noise | <= 450 uV | 546.7 | 555.8 | 694.1 | 575.2 |  | pending |
+| power | <= 350 mW | 261.4 |  |  |  |  | met |
+| vce | <= 1.5 V |  |  |  | 1.498 |  | met |
+| stability | <= 15 % | 0.2078 | 0.1782 | 0.1962 | 0.2518 |  | met |
+| model | <= 3 dB |  |  |  |  |  | pending |
+| sfdr_stretch | >= 44 dB | 54.22 | 52.2 | 56 | 56.31 |  | stretch, not gating |
+| track_bw_stretch | >= 16 GHz | 21.47 | 17.74 | 16.2 | 25.35 |  | stretch, not gating |
+
+Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-19, verdict FAIL; every figure is from the schematic with estimated wire loads, since no block is drawn yet.
+<!-- results table ends -->
+
+Rows marked pending are listed with their reasons in `signoff/pending`, which CI prints. The
+model row waits for the behavioural model, which is not built yet.
+
+## Sign-off
+
+The project needs the `signoff` command (read `signoff help`), which judges every row of the
+locked specification over the corners and mismatch samples. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF
+OPEN.
+
+## Use
+
+Two commands cover the work, from a clone with ngspice, signoff, iverilog, KLayout and the IHP
+SG13G2 kit under `$PDK_ROOT` on the machine:
+
+```
+make main    # the main job: the full-chain function and sfdr runs at tt
+make test    # what CI runs: the pytest suite, then signoff run on every configuration, then the open list
+```
+
+`make sim BENCH=holdft CORNER=slow_hot` runs one bench at one corner. `make trim` sweeps the 16
+cancellation codes at tt with the holdft bench and writes the best to `benches/trim_code.inc`,
+which every bench then uses at every corner; the sweep's table is in the Results document, under Trim sweep.
+
+Python 3 with numpy runs the measurements; the tests also need pytest (`.ci/run` installs both).
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| inp, inn | input | 300 mVpp differential full scale, AC-coupled from 50 ohm per side |
+| ckinp, ckinn | input | 10 GHz, 400 mVpp differential at the pins, terminated by 50 ohm to vcc |
+| iref | input | 100 uA into the pin |
+| trim0..trim3 | input | static code, 0 or vcc |
+| outp, outn | output | to four comparator input pairs and 30 fF of wire |
+| vbn | output | tail bias, for the comparator pairs |
+| vcc, gnd | supply | 3.3 V +-5 % |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits | one SPICE subcircuit a block, and `ronhold_top.spice`, which wires them with wire loads |
+| benches | ngspice testbenches, one a figure |
+| ronhold | the measurements, one function a figure, run after each bench |
+| tests | pytest cases on synthetic waveforms, and the planted faults |
+| scripts | the trim sweep and the README table |
+| signoff | the sign-off configuration, the locked limits and the open list |
+| doc | the design review, failures met, results and attempts on missed rows |

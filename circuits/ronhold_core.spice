@@ -50,10 +50,10 @@ XRDp drvp gnd gnd rppd w=1u l=3.4u   $ 950 ohm, 2 mA at the track level
 XRDn drvn gnd gnd rppd w=1u l=3.4u
 
 * fixed cancellation units
-XCFp holdp drvp cap_cmim w=1.6u l=1.6u   $ carries most of C_BE, code near 3
+XCFp holdp drvp cap_cmim w=1.6u l=1.6u   $ carries most of C_BE, so the typical code lands near 2
 XCFn holdn drvn cap_cmim w=1.6u l=1.6u
 
-* trim decoders
+* trim buffers, two inverters a bit
 XMI0a t0b trim0 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XMI0b t0b trim0 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 XMI0c s0 t0b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1

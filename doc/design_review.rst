@@ -39,7 +39,8 @@ built yet are also listed in ``signoff/pending``.
        without a collector drop.
      - high
      - A common-base cascode (Q7) sits on each hold-side HBT, with a 50 uA keep-alive bleed.
-       outbuf has a shared collector drop, and every follower that swings far has its own.
+       The outbuf pair sits under cascodes and a shared collector drop, the efdiff pair has
+       50 ohm in each collector, and every follower that swings far has a collector drop.
      - ``sfdr`` prints ``vce_max_v`` at every corner and names the worst device; the ``vce``
        row gates fast_hot.
    * - 4
@@ -58,7 +59,7 @@ built yet are also listed in ``signoff/pending``.
      - high
      - A driver per side follows the opposite Q1 base and feeds the arrays, so no array
        capacitance loads the R_L node. A fixed unit carries most of the cancellation, so the
-       typical code lands near 3.
+       typical code lands low in the range (code 2 at tt).
      - ``make trim`` prints each code's residual phase; ``track`` prints ``bw_code0_ghz`` and
        ``bw_code15_ghz`` at every corner; ``holdft`` at slow_hot.
    * - 6
@@ -66,8 +67,7 @@ built yet are also listed in ``signoff/pending``.
        with the whole hold-node capacitance exceeds its share.
      - medium
      - Buffers at -60 dBc each, the transition at -52 dBc, equation (4) at -68 dBc and HD2
-       under mismatch at -50 dBc, about -44.5 dBc in all. The input buffer measures -62.6 to
-       -66.4 dBc of HD3 over the corners on its own.
+       under mismatch at -50 dBc, about -44.5 dBc in all.
      - ``sfdr`` at every corner; the per-stage HD3 of the model bench's block runs is not
        built yet (``model_bench`` in ``signoff/pending``).
    * - 7
@@ -91,9 +91,9 @@ built yet are also listed in ``signoff/pending``.
        by about 50 degrees. The fixed unit alone then meets the feedthrough row, so the row
        passes with an ineffective trim.
      - high
-     - Each selected bit reaches its driver through an sg13_hv_nmos with its gate at vcc. A
-       level-shift diode puts the driver two V_BE below the R_L node, which gives the NMOS over
-       2 V of gate drive. The PMOS is kept only to park an unselected bit at vcc.
+     - Each selected bit reaches its driver through an sg13_hv_nmos with its gate at vcc, which
+       has at least 1.8 V of gate drive in hold at every corner. The switches scale with their
+       bits from 4 um for one unit. The PMOS is kept only to park an unselected bit at vcc.
      - ``holdft`` at every corner and under mismatch, which prints ``ft_phase_deg``; ``make
        trim`` records the feedthrough and residual phase of all 16 codes.
    * - 10

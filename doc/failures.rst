@@ -15,17 +15,40 @@ Operating point lost with self-heating on
 
 Droop bench read 23.8 mV
    The hold nodes kept falling through the whole 15 to 40 ps window. The array drivers were
-   followers with 2 mA mirror sinks, and each mirror hung about 200 fF of drain capacitance on
+   followers with 2 mA mirror sinks, and each mirror hung about 100 fF of drain capacitance on
    the driver node, so the driver slewed through the 0.56 V hold step in some 70 ps and dragged
    the hold node down through the array. The drivers now pull down through a resistor, and the
    figure fell to about 10 mV. The row is still missed (see ``signoff/pending``).
 
 Far plates of the selected bits lagged the driver
-   With the driver one V_BE below the R_L node, a selected bit's NMOS had only about 1.1 V of
+   With the driver one V_BE below the R_L node, a 2 um NMOS switch had only about 1.1 V of
    gate drive in track and 1.65 V in hold, and its far plate took some 40 ps to follow the hold
-   step, even with a PMOS beside it as a transmission gate. A level-shift diode now puts the
-   driver two V_BE down, the NMOS has over 2 V of drive, and the transmission-gate PMOS was
-   dropped.
+   step, even with a PMOS beside it as a transmission gate. A level-shift diode that put the
+   driver two V_BE down gave the NMOS over 2 V, but at slow_cold in hold the driver then sat
+   near 0.1 V and its resistor pull-down ran dry. The driver is back at one V_BE, the NMOS
+   switches are twice as wide (4 um for one unit), and the transmission-gate PMOS is gone.
+
+efdiff peaked by 5.5 dB at 15 GHz
+   Each emitter of the degenerated pair had its own 2 mA mirror, whose drain capacitance
+   bypassed the degeneration above about 3 GHz. The track response peaked by 5.5 dB at the R_L
+   node and 8 dB at the outputs, and the held output rang into the read. The degeneration is
+   now a T to one shared tail, whose capacitance sits on a common-mode node.
+
+efdiff pair saturated under its cascode
+   With the T degeneration the follower in front had to go, so the pair's base sat at the input
+   stage's output. The cascode then held the collector 0.6 V below the base, and SFDR fell to
+   20 dB at slow_cold. The cascode would saturate in hold if it were raised, so it was removed;
+   3 mA a side and 50 ohm in each collector keep the pair's Vce under 1.45 V at fast_hot.
+
+Array drivers over 1.5 V of Vce
+   The driver's emitter rides the 0.56 V hold step, so a fixed collector drop left it at 1.7 to
+   1.9 V in hold. A follower from vcc now holds each driver's collector one V_BE down.
+
+Operating point lost with a junction across vcc
+   The diode-connected HBTs from vcc (the driver's collector follower and the input stage's
+   common-mode follower) stopped the operating point at slow_hot and in some mismatch samples,
+   with the same NaN from self-heating. During gmin stepping a junction straight across vcc
+   passes amperes. Each such base is now fed through 160 ohm from vcc.
 
 Source amplitude not set in two benches
    ``holdft`` computed its source amplitude from an AC run of vectors that its ``.save`` had
@@ -43,3 +66,8 @@ Q1 looked on in hold
    ``q1_hold_ua`` read about 1 mA. The window began 5 ps after the core's crossing, while the
    base was still falling, and the current was the step's displacement current through C_BE.
    Q1 is now judged from 15 ps into hold, where the droop window starts too.
+
+Noise bench read no figure
+   ngspice spaces the points of ``.noise`` and ``.ac`` a little differently over the same
+   sweep, and the measurement refused the two plots. It now interpolates the gain in log
+   frequency onto the noise points and checks that the AC sweep covers the band.

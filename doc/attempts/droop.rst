@@ -3,8 +3,8 @@ Droop attempts
 
 The droop row asks for at most 3 mV over one hold phase at 100 C, measured as the slope of each
 hold node from 15 to 40 ps after the core's own track-to-hold crossing, times 50 ps. Each
-attempt below was run with ``signoff sim signoff/ronhold.toml droop`` at the corners named, on
-the schematic.
+attempt below was run with ``signoff sim signoff/ronhold.toml droop`` or the full sign-off run
+at the corners named, on the schematic.
 
 Cause
 -----
@@ -44,8 +44,22 @@ With C_H raised from 150 fF to 294 fF in a scratch copy, the figure fell from 17
 (55.4 dB, -45.1 dB at tt). Track bandwidth fell to 13.2 GHz at slow_hot and 12.3 GHz at code
 15, too near the 12 GHz row. Not kept.
 
+Attempt 4: collector resistors on the efdiff pair
+-------------------------------------------------
+
+50 ohm in each efdiff collector was added for Vce margin, and it also parts the pair's
+collector capacitance from the R_L node. The figure fell from 16.7 mV to 10.1 mV at tt and from
+37.0 mV to 27.6 mV at slow_cold (full sign-off runs before and after). Kept.
+
+Attempt 5: a collector resistor on the hold-side cascode
+--------------------------------------------------------
+
+The same 50 ohm in series with each hold-side cascode's collector, in a scratch copy, raised
+the figure to 12.2 mV at tt and 31.4 mV at slow_cold, since it slows the pull-down that the
+cascode delivers. Not kept.
+
 Best figure
 -----------
 
-11.1 mV at fast_hot and 37.0 mV at slow_cold and slow_hot, from the last full sign-off run in
-the README's table. The row stays pending.
+6.6 mV at fast_hot, 10.1 mV at tt and 27.6 mV at slow_cold and slow_hot, from the full sign-off
+run in the README's table. The row stays pending.

@@ -34,5 +34,5 @@ sizes, and belongs with the next round of corner closing.
 Best figure
 -----------
 
-547 uV at tt and 694 uV at slow_hot, from the last full sign-off run in the README's table. The
-row stays pending.
+548 uV at tt and 697 uV at slow_hot, from the full sign-off run in the README's table. The row
+stays pending.

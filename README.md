@@ -22,24 +22,24 @@ SFDR near Nyquist.
 <!-- results table begins: written by scripts/results_table.py -->
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | mismatch (tt) | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= 30 dB | 43.85 |  |  |  |  | met |
-| function | >= 30 dB | 43.85 | 38.77 | 43.7 | 44.26 |  | met |
-| track_bw | >= 12 GHz | 21.47 | 17.74 | 16.2 | 25.35 |  | met |
-| sfdr | >= 38 dB | 54.22 | 52.2 | 56 | 56.31 |  | met |
-| sfdr_mismatch | >= 38 dB |  |  |  |  | 52.98 (worst of 5) | met |
-| holdft | <= -34 dB | -40.68 | -41.33 | -38.22 | -38.86 |  | met |
-| holdft_mismatch | <= -34 dB |  |  |  |  | -37.43 (worst of 10) | met |
-| droop | <= 3 mV | 16.72 | 36.98 | 36.98 | 11.12 |  | pending |
+| function_tt | >= 30 dB | 45.75 |  |  |  |  | met |
+| function | >= 30 dB | 45.75 | 39.21 | 42.76 | 45.13 |  | met |
+| track_bw | >= 12 GHz | 20.71 | 17.13 | 15.65 | 24.43 |  | met |
+| sfdr | >= 38 dB | 54.37 | 52.32 | 56.49 | 56.1 |  | met |
+| sfdr_mismatch | >= 38 dB |  |  |  |  | 52.83 (worst of 5) | met |
+| holdft | <= -34 dB | -41.53 | -39.9 | -38.13 | -42.57 |  | met |
+| holdft_mismatch | <= -34 dB |  |  |  |  | -36.34 (worst of 10) | met |
+| droop | <= 3 mV | 10.15 | 27.64 | 27.64 | 6.576 |  | pending |
 | s11 | <= -10 dB | -14.39 | -12.57 | -12.43 | -16.9 |  | met |
-| noise | <= 450 uV | 546.7 | 555.8 | 694.1 | 575.2 |  | pending |
+| noise | <= 450 uV | 548.1 | 557.9 | 696.7 | 576.1 |  | pending |
 | power | <= 350 mW | 261.4 |  |  |  |  | met |
-| vce | <= 1.5 V |  |  |  | 1.498 |  | met |
-| stability | <= 15 % | 0.2078 | 0.1782 | 0.1962 | 0.2518 |  | met |
+| vce | <= 1.5 V |  |  |  | 1.448 |  | met |
+| stability | <= 15 % | 0.207 | 0.1771 | 0.195 | 0.2511 |  | met |
 | model | <= 3 dB |  |  |  |  |  | pending |
-| sfdr_stretch | >= 44 dB | 54.22 | 52.2 | 56 | 56.31 |  | stretch, not gating |
-| track_bw_stretch | >= 16 GHz | 21.47 | 17.74 | 16.2 | 25.35 |  | stretch, not gating |
+| sfdr_stretch | >= 44 dB | 54.37 | 52.32 | 56.49 | 56.1 |  | stretch, not gating |
+| track_bw_stretch | >= 16 GHz | 20.71 | 17.13 | 15.65 | 24.43 |  | stretch, not gating |
 
-Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-19, verdict FAIL; every figure is from the schematic with estimated wire loads, since no block is drawn yet.
+Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-19, verdict OPEN; every figure is from the schematic with estimated wire loads, since no block is drawn yet.
 <!-- results table ends -->
 
 Rows marked pending are listed with their reasons in `signoff/pending`, which CI prints. The

@@ -21,7 +21,7 @@ let emf = 0.15/abs(v(inp)-v(inn))
 let emfn = -emf
 alter @vsp[sin] = [ 0 $&emf 4.84375e9 0 ]
 alter @vsn[sin] = [ 0 $&emfn 4.84375e9 0 ]
-tran 0.5p 2.06n 0 0.5p
+tran 0.5p 2.065n 0 0.5p
 write holdft.raw v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn) @q.xdut.xcore.xq1p.qnpn13g2[ie] @q.xdut.xcore.xq1n.qnpn13g2[ie]
 
 * untrimmed: only the fixed units cancel
@@ -31,7 +31,7 @@ let emf = ac1.emf
 let emfn = -emf
 alter @vsp[sin] = [ 0 $&emf 4.84375e9 0 ]
 alter @vsn[sin] = [ 0 $&emfn 4.84375e9 0 ]
-tran 0.5p 2.06n 0 0.5p
+tran 0.5p 2.065n 0 0.5p
 write holdft0.raw v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn) @q.xdut.xcore.xq1p.qnpn13g2[ie] @q.xdut.xcore.xq1n.qnpn13g2[ie]
 quit
 .endc

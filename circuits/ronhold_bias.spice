@@ -5,7 +5,7 @@
 XMD iref iref gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
 
 * vbn filter
-* The diode's own noise would reach every tail at once, so we low-pass it at about 16 MHz.
+* The diode's own noise would reach every tail at once, so we low-pass it at about 22 MHz.
 XRF iref vbn gnd rppd w=1u l=20u
 XCF vbn gnd cap_cmim w=30u l=30u
 .ends ronhold_bias

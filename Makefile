@@ -4,7 +4,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: test pytest signoff main sim trim plots clean
+# signoff sim exits 1 both when a run fails and when a figure misses a row at this one corner
+# (vce at tt does, against a row that holds only at fast_hot). Only a run that gave no figure,
+# which signoff prints as "not measured", or another exit code stops make.
+SIM = run() { $(SIGNOFF) sim signoff/ronhold.toml "$$@" > build/sim.log 2>&1; code=$$?; cat build/sim.log; \
+	  ! grep -q "not measured" build/sim.log && test $$code -le 1; }; mkdir -p build && run
+
+.PHONY: test pytest signoff main sim sfdr-long trim clean
 
 # what CI runs: the measurement tests, every sign-off configuration, then the open list
 test: pytest signoff
@@ -22,12 +28,16 @@ signoff:
 
 # the main job: the full-chain function and sfdr runs at the typical corner
 main:
-	$(SIGNOFF) sim signoff/ronhold.toml function --corner tt --samples 0 --out build/main/function
-	$(SIGNOFF) sim signoff/ronhold.toml sfdr --corner tt --samples 0 --out build/main/sfdr
+	$(SIM) function --corner tt --samples 0 --out build/main/function
+	$(SIM) sfdr --corner tt --samples 0 --out build/main/sfdr
 
 # one bench at one corner while designing: make sim BENCH=holdft CORNER=slow_hot
 sim:
-	$(SIGNOFF) sim signoff/ronhold.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)-$(CORNER)
+	$(SIM) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)-$(CORNER)
+
+# the sfdr record after 150 settling cycles, against the thermal start of the usual 16
+sfdr-long:
+	$(SIM) sfdr --corner tt --samples 0 --at settle_cycles=150 --out build/sim/sfdr-long
 
 # sweep the 16 cancellation codes at tt and commit the best
 trim:

@@ -76,7 +76,8 @@ built yet are also listed in ``signoff/pending``.
      - medium
      - Every running-clock bench starts its clock at the crossing level, so each pair starts
        at half current. npn13G2 runs at Nx >= 4 above 3 mA.
-     - The recorded ``sfdr_long`` run at tt (150 settling cycles) against ``sfdr``, in the Results
+     - The recorded ``sfdr`` run at tt with 150 settling cycles (``make sfdr-long``) against the
+       16-cycle run, in the Results
        document.
    * - 8
      - The CI budget left out the planted faults and the model bench's real time.

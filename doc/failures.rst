@@ -40,6 +40,11 @@ efdiff pair saturated under its cascode
    20 dB at slow_cold. The cascode would saturate in hold if it were raised, so it was removed;
    3 mA a side and 50 ohm in each collector keep the pair's Vce under 1.45 V at fast_hot.
 
+outbuf pair near saturation at 100 C
+   With its cascode bases 0.8 V under vcc, the outbuf pair's base-collector junction was
+   forward biased by about 0.45 V at full scale, and SFDR fell from 54 dB to 41.6 dB at tt and
+   35.6 dB at slow_hot. The cascode bases now sit 0.6 V under vcc.
+
 Array drivers over 1.5 V of Vce
    The driver's emitter rides the 0.56 V hold step, so a fixed collector drop left it at 1.7 to
    1.9 V in hold. A follower from vcc now holds each driver's collector one V_BE down.

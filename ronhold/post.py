@@ -56,6 +56,20 @@ def core_clock(plot):
     return plot["v(xdut.ckp)"] - plot["v(xdut.ckn)"]
 
 
+def settle_cycles():
+    """The deck's settle_cycles, which sign-off passes on when a run sets it (--at settle_cycles=150)."""
+    text = os.environ.get("SIGNOFF_SETTLE_CYCLES")
+    if text is None:
+        return SETTLE_CYCLES
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_SETTLE_CYCLES={text!r} is not a number") from None
+    if value != int(value) or value < 0:
+        raise BenchError(f"SIGNOFF_SETTLE_CYCLES={text!r} is not a whole number of cycles")
+    return int(value)
+
+
 def record_edges(t, clock, what, settle=SETTLE_CYCLES):
     """The RECORD track-to-hold crossings after the settling ones, checked against CLOCK_HZ."""
     edges = measure.crossings(t, clock, falling=True)
@@ -102,10 +116,10 @@ def bench_function(folder):
             ("reads", len(values))]
 
 
-def bench_sfdr(folder, settle=SETTLE_CYCLES):
+def bench_sfdr(folder):
     plot = read_plot(folder / "sfdr.raw")
     t = plot["time"]
-    edges = record_edges(t, pin_clock(plot), "sfdr", settle)
+    edges = record_edges(t, pin_clock(plot), "sfdr", settle_cycles())
     samples = measure.read_at(t, plot["v(outp)"] - plot["v(outn)"], edges + READ_DELAY_PS * PS)
     start, stop = edges[0], edges[0] + RECORD * PERIOD
 
@@ -281,16 +295,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ronhold.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else the current one)")
-    parser.add_argument("--settle", type=int, help=f"settling clock cycles of an sfdr record (default {SETTLE_CYCLES})")
     arguments = parser.parse_args(argv)
-    if arguments.settle is not None and arguments.bench != "sfdr":
-        parser.error("--settle applies to the sfdr bench only")
     folder = Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or ".")
 
     # Figures are printed only once every figure of the bench has been measured.
     try:
-        extra = {} if arguments.settle is None else {"settle": arguments.settle}
-        lines = format_lines(BENCHES[arguments.bench](folder, **extra))
+        lines = format_lines(BENCHES[arguments.bench](folder))
     except ValueError as error:
         print(f"ronhold.post {arguments.bench}: {error}", file=sys.stderr)
         return 1

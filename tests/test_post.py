@@ -24,8 +24,8 @@ def amplitude(dbc):
     return 10 ** (dbc / 20)
 
 
-def run(folder, bench, capsys, *options):
-    code = post.main([bench, "--dir", str(folder), *options])
+def run(folder, bench, capsys):
+    code = post.main([bench, "--dir", str(folder)])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
@@ -541,11 +541,16 @@ def test_command_line_with_signoff_dir(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
-def test_sfdr_settle_option_moves_the_record(tmp_path, capsys):
-    """--settle skips that many clock cycles; a record too short for it must fail."""
+def test_sfdr_settle_cycles_from_the_run(tmp_path, capsys, monkeypatch):
+    """A run with settle_cycles=150 skips that many cycles; a record too short for it must fail."""
     write_sfdr(tmp_path)
     code, out, err = run(tmp_path, "sfdr", capsys)
     assert code == 0, err
-    code, out, err = run(tmp_path, "sfdr", capsys, "--settle", "150")
+    monkeypatch.setenv("SIGNOFF_SETTLE_CYCLES", "150")
+    code, out, err = run(tmp_path, "sfdr", capsys)
     assert code != 0 and out == ""
     assert "crossings" in err
+    monkeypatch.setenv("SIGNOFF_SETTLE_CYCLES", "15.5")
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code != 0 and out == ""
+    assert "whole number" in err

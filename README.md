@@ -62,7 +62,8 @@ make main    # the main job: the full-chain function and sfdr runs at tt
 make test    # what CI runs: the pytest suite, then signoff run on every configuration, then the open list
 ```
 
-`make sim BENCH=holdft CORNER=slow_hot` runs one bench at one corner. `make trim` sweeps the 16
+`make sim BENCH=holdft CORNER=slow_hot` runs one bench at one corner, and `make sfdr-long` repeats
+the tt sfdr record after 150 settling cycles instead of 16. `make trim` sweeps the 16
 cancellation codes at tt with the holdft bench and writes the best to `benches/trim_code.inc`,
 which every bench then uses at every corner; the sweep's table is in the Results document, under Trim sweep.
 

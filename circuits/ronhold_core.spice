@@ -2,27 +2,29 @@
 
 .subckt ronhold_core inp inn holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc gnd
 * followers Q1
-XQ1p vcc inp holdp gnd npn13G2 Nx=4   $ I_T1 = 4 mA at 1 mA per Nx
-XQ1n vcc inn holdn gnd npn13G2 Nx=4
+* 6 mA into a 120 ohm R_L pulls the base down by 0.72 V in hold (0.65 V with the bcs R_L),
+* which keeps Q1 off with the base amplitude of 110 mV that the gain ahead of it gives.
+XQ1p vcc inp holdp gnd npn13G2 Nx=6   $ I_T1 = 6 mA at 1 mA per Nx
+XQ1n vcc inn holdn gnd npn13G2 Nx=6
 
 * steering pairs
-XQ3p holdp ckp tailp gnd npn13G2 Nx=4   $ track side
-XQ3n holdn ckp tailn gnd npn13G2 Nx=4
-XQ5p casp ckn tailp gnd npn13G2 Nx=4   $ hold side, steers I_T1 into R_L
-XQ5n casn ckn tailn gnd npn13G2 Nx=4
+XQ3p holdp ckp tailp gnd npn13G2 Nx=6   $ track side
+XQ3n holdn ckp tailn gnd npn13G2 Nx=6
+XQ5p casp ckn tailp gnd npn13G2 Nx=6   $ hold side, steers I_T1 into R_L
+XQ5n casn ckn tailn gnd npn13G2 Nx=6
 * The hold-side HBT would see about 1.6 V in track, so a cascode takes the excess.
-XQ7p inp vcas casp gnd npn13G2 Nx=4
-XQ7n inn vcas casn gnd npn13G2 Nx=4
+XQ7p inp vcas casp gnd npn13G2 Nx=6
+XQ7n inn vcas casn gnd npn13G2 Nx=6
 * Keep-alive bleed: in track the cascode node would float on the off HBT's leakage,
 * which stalls the operating point and makes the next hold edge recharge it from nothing.
 XMKp casp vbn gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1   $ 50 uA
 XMKn casn vbn gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
-XMTp tailp vbn gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40   $ I_T1 = 4 mA
-XMTn tailn vbn gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40
+XMTp tailp vbn gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60   $ I_T1 = 6 mA
+XMTn tailn vbn gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60
 
 * hold capacitors
-XCHp holdp gnd cap_cmim w=10u l=10u   $ 150 fF, about 230 fF with the array and devices
-XCHn holdn gnd cap_cmim w=10u l=10u
+XCHp holdp gnd cap_cmim w=11.5u l=11.5u   $ 200 fF, about 280 fF with the array and devices
+XCHn holdn gnd cap_cmim w=11.5u l=11.5u
 XCWHp holdp gnd cparasitic c=5f   $ wire estimate until drawn
 XCWHn holdn gnd cparasitic c=5f
 
@@ -50,8 +52,8 @@ XRDp drvp gnd gnd rppd w=1u l=3.4u   $ 950 ohm, 2 mA at the track level
 XRDn drvn gnd gnd rppd w=1u l=3.4u
 
 * fixed cancellation units
-XCFp holdp drvp cap_cmim w=1.6u l=1.6u   $ carries most of C_BE, so the typical code lands near 2
-XCFn holdn drvn cap_cmim w=1.6u l=1.6u
+XCFp holdp drvp cap_cmim w=2.45u l=2.45u   $ carries most of C_BE, so the typical code lands near 2
+XCFn holdn drvn cap_cmim w=2.45u l=2.45u
 
 * trim buffers, two inverters a bit
 XMI0a t0b trim0 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1

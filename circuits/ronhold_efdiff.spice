@@ -15,11 +15,11 @@ XQDn cdn inn sn gnd npn13G2 Nx=4
 * that it delivers into R_L.
 XRCp cdp outn gnd rppd w=4u l=0.5u
 XRCn cdn outp gnd rppd w=4u l=0.5u
-XREp sp tail gnd rppd w=2u l=1.16u   $ 185 ohm, unity gain from the pins to the Q1 bases
-XREn sn tail gnd rppd w=2u l=1.16u
+XREp sp tail gnd rppd w=2u l=0.516u   $ 102 ohm, a gain near 1.5 from the pins to the Q1 bases
+XREn sn tail gnd rppd w=2u l=0.516u
 XMT tail vbn gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60   $ 6 mA
 
-* loads, also the hold pull-down: I_T1 x R_L = 4 mA x 140 ohm = 0.56 V
-XRLp vcc outp gnd rppd w=4u l=1.9u   $ 140 ohm
-XRLn vcc outn gnd rppd w=4u l=1.9u
+* loads, also the hold pull-down: I_T1 x R_L = 6 mA x 120 ohm = 0.72 V
+XRLp vcc outp gnd rppd w=4u l=1.59u   $ 120 ohm
+XRLn vcc outn gnd rppd w=4u l=1.59u
 .ends ronhold_efdiff

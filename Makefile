@@ -10,7 +10,7 @@ CORNER ?= tt
 SIM = run() { $(SIGNOFF) sim signoff/ronhold.toml "$$@" > build/sim.log 2>&1; code=$$?; cat build/sim.log; \
 	  ! grep -q "not measured" build/sim.log && test $$code -le 1; }; mkdir -p build && run
 
-.PHONY: test pytest signoff main sim sfdr-long trim clean
+.PHONY: test pytest signoff layout main sim sfdr-long trim clean
 
 # what CI runs: the measurement tests, every sign-off configuration, then the open list
 test: pytest signoff
@@ -25,6 +25,16 @@ signoff:
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# the drawn core, from its script and the kit's PCells
+GDS = build/gds/ronhold_core.gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(GDS)
+
+$(GDS): layout/ronhold_core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ronhold_core.py -rd output=$@
 
 # the main job: the full-chain function and sfdr runs at the typical corner
 main:

@@ -10,7 +10,7 @@ CORNER ?= tt
 SIM = run() { $(SIGNOFF) sim signoff/ronhold.toml "$$@" > build/sim.log 2>&1; code=$$?; cat build/sim.log; \
 	  ! grep -q "not measured" build/sim.log && test $$code -le 1; }; mkdir -p build && run
 
-.PHONY: test pytest signoff layout main sim sfdr-long trim clean
+.PHONY: test pytest signoff layout main sim sfdr-long trim read-delay clean
 
 # what CI runs: the measurement tests, every sign-off configuration, then the open list
 test: pytest signoff
@@ -52,6 +52,10 @@ sfdr-long:
 # sweep the 16 cancellation codes at tt and commit the best
 trim:
 	$(PYTHON) scripts/trim.py
+
+# sweep the read delay over the hold phase at every corner and commit the latest safe one
+read-delay:
+	$(PYTHON) scripts/read_delay.py
 
 clean:
 	rm -rf build

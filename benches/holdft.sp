@@ -10,7 +10,7 @@ Vckp sckp 0 pwl(0 {vdd+0.2} {t_edge-10p} {vdd+0.2} {t_edge+10p} {vdd-0.2})
 Vckn sckn 0 pwl(0 {vdd-0.2} {t_edge-10p} {vdd-0.2} {t_edge+10p} {vdd+0.2})
 Rckp sckp ckinp 50
 Rckn sckn ckinn 50
-.save v(inp) v(inn) v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn) @q.xdut.xcore.xq1p.qnpn13g2[ie] @q.xdut.xcore.xq1n.qnpn13g2[ie]
+.save v(inp) v(inn) v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn) v(xdut.holdp) v(xdut.holdn)
 
 .control
 set num_threads=1
@@ -22,7 +22,7 @@ let emfn = -emf
 alter @vsp[sin] = [ 0 $&emf 4.84375e9 0 ]
 alter @vsn[sin] = [ 0 $&emfn 4.84375e9 0 ]
 tran 0.5p 2.065n 0 0.5p
-write holdft.raw v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn) @q.xdut.xcore.xq1p.qnpn13g2[ie] @q.xdut.xcore.xq1n.qnpn13g2[ie]
+write holdft.raw v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn) v(xdut.holdp) v(xdut.holdn)
 
 * untrimmed: only the fixed units cancel
 alterparam trim_code=0
@@ -32,7 +32,7 @@ let emfn = -emf
 alter @vsp[sin] = [ 0 $&emf 4.84375e9 0 ]
 alter @vsn[sin] = [ 0 $&emfn 4.84375e9 0 ]
 tran 0.5p 2.065n 0 0.5p
-write holdft0.raw v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn) @q.xdut.xcore.xq1p.qnpn13g2[ie] @q.xdut.xcore.xq1n.qnpn13g2[ie]
+write holdft0.raw v(outp) v(outn) v(xdut.ckp) v(xdut.ckn) v(xdut.qbp) v(xdut.qbn) v(xdut.holdp) v(xdut.holdn)
 quit
 .endc
 

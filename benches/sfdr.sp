@@ -7,8 +7,8 @@
 .include dut.inc
 .include input_coupled.inc
 .include clock_running.inc
-* every node for the Vce scan, and the Q1 emitter currents for the hold check
-.save all @q.xdut.xcore.xq1p.qnpn13g2[ie] @q.xdut.xcore.xq1n.qnpn13g2[ie]
+* every node, for the Vce scan and Q1's junction in hold
+.save all
 
 .control
 set num_threads=1

@@ -204,6 +204,29 @@ def droop_mv(t, v, crossing, start=15e-12, stop=40e-12, hold=50e-12):
     return abs(solution[1] * hold) * 1e3
 
 
+def q1_off_margin(t, junctions, hold_windows, track_windows):
+    """Q1's largest V_BE in hold, its smallest settled track V_BE, and the margin between them (V).
+
+    junctions holds one (base, emitter) pair of voltage vectors per follower. The track V_BE
+    of a window is its mean, so the signal's own modulation does not set the figure.
+    """
+    t = _time_axis(t)
+    pairs = [(_vector("base", base, length=len(t)), _vector("emitter", emitter, length=len(t)))
+             for base, emitter in junctions]
+    if not pairs or len(hold_windows) == 0 or len(track_windows) == 0:
+        raise MeasurementError("q1_off_margin: no followers, hold windows or track windows")
+    hold, track = -math.inf, math.inf
+    for base, emitter in pairs:
+        vbe = base - emitter
+        for start, stop in hold_windows:
+            keep = _window(t, start, stop, 2, "q1_off_margin hold")
+            hold = max(hold, float(np.max(vbe[keep])))
+        for start, stop in track_windows:
+            _window(t, start, stop, 2, "q1_off_margin track")
+            track = min(track, _window_integral(t, vbe, start, stop) / (stop - start))
+    return hold, track, track - hold
+
+
 def peak_current_ua(t, currents, windows):
     """Largest |i| of any of the currents inside any of the windows, in uA."""
     t = _time_axis(t)

@@ -10,11 +10,12 @@ import numpy as np
 
 from . import measure
 from .netlist import find_hbts
-from .raw import canonical_name, read_plot
+from .read_delay import READ_DELAY_PS
+from .raw import read_plot
 
 CLOCK_HZ = 10e9
-READ_DELAY_PS = 30.0
-SECOND_READ_PS = 20.0
+FIRST_READ_PS = 20.0
+READ_SPREAD_PS = 10.0
 SETTLE_CYCLES = 16
 RECORD = 64
 
@@ -24,18 +25,26 @@ SFDR_CYCLES = 31
 FULL_SCALE_MVPP = 300.0
 FULL_SCALE_FLOOR_MVPP = 297.0
 
-# Q1 is judged from 15 ps into hold, once the base's 0.56 V step has passed; before that its
-# emitter current is the step's displacement current through C_BE, not conduction.
-HOLD_PHASE_PS = (15.0, 45.0)
+# Q1 is judged from 15 ps into hold, once the base's hold step has passed; before that the
+# base is still falling and V_BE says nothing about conduction. Its track V_BE is the mean
+# over the settled part of the track phase, from 25 ps after the hold-to-track crossing to
+# 5 ps before the next track-to-hold crossing, where the steering pair starts to switch.
+Q1_HOLD_START_PS = 15.0
+Q1_TRACK_SETTLED_PS = 25.0
+Q1_TRACK_END_PS = 5.0
 DROOP_CROSSINGS = 8
 DROOP_WINDOW_PS = (15.0, 40.0)
+DROOP_PIN_MV = 150.0
+DROOP_PIN_TOLERANCE_MV = 5.0
 FT_TRACK_GAP_PS = 20.0
 FT_HOLD_GAP_PS = 100.0
 FT_PERIODS = 2
 NOISE_BAND_HZ = (10e6, 10e9)
 TRIM_ENDS = (0, 15)
+ACQ_FINAL_CYCLES = 10
+ACQ_MIN_STEP_MV = 100.0
 
-Q1_VECTORS = ("xq1p.qnpn13g2[ie]", "xq1n.qnpn13g2[ie]")
+Q1_DEVICES = ("xdut.xcore.xq1p", "xdut.xcore.xq1n")
 TRACK_HBT_VECTORS = ("xq3p.qnpn13g2[ic]", "xq3n.qnpn13g2[ic]")
 
 PS = 1e-12
@@ -85,17 +94,34 @@ def record_edges(t, clock, what, settle=SETTLE_CYCLES):
     return edges
 
 
-def hold_phases(t, plot, start, stop, what):
-    """Core hold phases of the samples taken in [start, stop)."""
+def q1_windows(t, plot, edges):
+    """Q1's hold window after each core track-to-hold crossing, and the track window before it."""
+    clock = core_clock(plot)
+    rising = measure.crossings(t, clock, falling=False)
+    holds, tracks = [], []
+    for edge in edges:
+        before, after = rising[rising < edge], rising[rising > edge]
+        if len(before) == 0 or len(after) == 0:
+            raise BenchError(f"no hold-to-track crossing on both sides of the core edge at {edge:.6g} s")
+        holds.append((edge + Q1_HOLD_START_PS * PS, after[0]))
+        tracks.append((before[-1] + Q1_TRACK_SETTLED_PS * PS, edge - Q1_TRACK_END_PS * PS))
+    return holds, tracks
+
+
+def core_edges(t, plot, start, stop, what):
+    """Core track-to-hold crossings of the samples taken in [start, stop)."""
     edges = measure.crossings(t, core_clock(plot), falling=True)
     edges = edges[(edges >= start - PERIOD / 2) & (edges < stop - PERIOD / 2)]
     if len(edges) != RECORD:
         raise BenchError(f"{what}: {len(edges)} core hold phases in the record, {RECORD} expected")
-    return [(edge + HOLD_PHASE_PS[0] * PS, edge + HOLD_PHASE_PS[1] * PS) for edge in edges]
+    return edges
 
 
-def q1_currents(plot):
-    return [plot[plot.find(vector)] for vector in Q1_VECTORS]
+def q1_figures(plot, holds, tracks):
+    junctions = [(plot["v(xdut.qbp)"], plot["v(xdut.holdp)"]),
+                 (plot["v(xdut.qbn)"], plot["v(xdut.holdn)"])]
+    hold, track, margin = measure.q1_off_margin(plot["time"], junctions, holds, tracks)
+    return [("q1_vbe_hold_v", hold), ("q1_vbe_track_v", track), ("q1_off_margin_v", margin)]
 
 
 # benches
@@ -104,50 +130,57 @@ def bench_function(folder):
     plot = read_plot(folder / "function.raw")
     t = plot["time"]
     edges = record_edges(t, pin_clock(plot), "function")
-    reads = np.concatenate((edges + READ_DELAY_PS * PS,
-                            edges + (READ_DELAY_PS + SECOND_READ_PS) * PS))
-    values = measure.read_at(t, plot["v(outp)"] - plot["v(outn)"], reads)
+    difference = plot["v(outp)"] - plot["v(outn)"]
+    first = measure.read_at(t, difference, edges + (READ_DELAY_PS - FIRST_READ_PS) * PS)
+    second = measure.read_at(t, difference, edges + READ_DELAY_PS * PS)
 
     # Both reads of a hold phase are placed at its sampling instant, so a held
     # output fits one sine and an output that only tracks leaves the 20 ps of
     # movement between its reads in the residual (about 21 dB at this tone).
-    instants = np.concatenate((edges, edges))
-    return [("held_sndr_db", measure.held_sndr_db(instants, values, FUNCTION_TONE_HZ)),
-            ("reads", len(values))]
+    return [("held_sndr_db", measure.held_sndr_db(np.concatenate((edges, edges)),
+                                                  np.concatenate((first, second)),
+                                                  FUNCTION_TONE_HZ)),
+            ("held_sndr_first_db", measure.held_sndr_db(edges, first, FUNCTION_TONE_HZ)),
+            ("held_sndr_second_db", measure.held_sndr_db(edges, second, FUNCTION_TONE_HZ)),
+            ("reads", len(first) + len(second))]
 
 
 def bench_sfdr(folder):
     plot = read_plot(folder / "sfdr.raw")
     t = plot["time"]
     edges = record_edges(t, pin_clock(plot), "sfdr", settle_cycles())
-    samples = measure.read_at(t, plot["v(outp)"] - plot["v(outn)"], edges + READ_DELAY_PS * PS)
-    start, stop = edges[0], edges[0] + RECORD * PERIOD
+    difference = plot["v(outp)"] - plot["v(outn)"]
 
+    def sfdr_at(delay_ps):
+        return measure.coherent_sfdr_db(measure.read_at(t, difference, edges + delay_ps * PS),
+                                        SFDR_CYCLES)
+
+    start, stop = edges[0], edges[0] + RECORD * PERIOD
     pin_vpp = measure.tone_vpp_mv(t, plot["v(inp)"] - plot["v(inn)"], SFDR_TONE_HZ, start, stop)
     if pin_vpp < FULL_SCALE_FLOOR_MVPP:
         raise BenchError(f"the pins see {pin_vpp:.1f} mVpp, less than the full scale of "
                          f"{FULL_SCALE_MVPP:.0f} mVpp")
 
     # A subcircuit included from outside the run folder is not read, so the
-    # deck's HBTs must at least hold the two Q1 devices that the run saved.
+    # deck's HBTs must at least hold the two Q1 devices.
     hbts = find_hbts(folder / "run.sp")
     names = {hbt.name for hbt in hbts}
-    for vector in Q1_VECTORS:
-        device = canonical_name(plot.find(vector))[len("@q."):-len(".qnpn13g2[ie]")]
+    for device in Q1_DEVICES:
         if device not in names:
             raise BenchError(f"run.sp yields no HBT {device}, so vce_max_v would miss devices")
     vce, worst = measure.max_vce(plot.window(start, stop), hbts)
 
-    phases = hold_phases(t, plot, start, stop, "sfdr")
-    return [("sfdr_db", measure.coherent_sfdr_db(samples, SFDR_CYCLES)),
+    holds, tracks = q1_windows(t, plot, core_edges(t, plot, start, stop, "sfdr"))
+    return [("sfdr_db", sfdr_at(READ_DELAY_PS)),
+            ("sfdr_early_db", sfdr_at(READ_DELAY_PS - READ_SPREAD_PS)),
+            ("sfdr_late_db", sfdr_at(READ_DELAY_PS + READ_SPREAD_PS)),
             ("power_mw", measure.mean_power_mw(t, plot["v(vcc)"], plot["i(vvcc)"], start, stop)),
             ("vce_max_v", vce),
             f"worst HBT: {worst}",
-            ("pin_vpp_mv", pin_vpp),
-            ("q1_hold_ua", measure.peak_current_ua(t, q1_currents(plot), phases))]
+            ("pin_vpp_mv", pin_vpp)] + q1_figures(plot, holds, tracks)
 
 
-def _holdft_run(path):
+def _holdft_run(path, output):
     plot = read_plot(path)
     t = plot["time"]
     edges = measure.crossings(t, core_clock(plot), falling=True)
@@ -157,41 +190,90 @@ def _holdft_run(path):
     span = FT_PERIODS / SFDR_TONE_HZ
     track = (edge - FT_TRACK_GAP_PS * PS - span, edge - FT_TRACK_GAP_PS * PS)
     hold = (edge + FT_HOLD_GAP_PS * PS, edge + FT_HOLD_GAP_PS * PS + span)
-    ft_db, phase = measure.feedthrough_db(t, plot["v(outp)"] - plot["v(outn)"], SFDR_TONE_HZ,
-                                          track, hold)
-    q1 = measure.peak_current_ua(t, q1_currents(plot),
-                                 [(edge + HOLD_PHASE_PS[0] * PS, hold[1])])
+    ft_db, phase = measure.feedthrough_db(t, plot[f"v({output}p)"] - plot[f"v({output}n)"],
+                                          SFDR_TONE_HZ, track, hold)
+    q1 = q1_figures(plot, [(edge + Q1_HOLD_START_PS * PS, hold[1])], [track])
     return ft_db, phase, q1
 
 
+def _feedthrough(folder, name, output):
+    ft_db, phase, q1 = _holdft_run(folder / f"{name}.raw", output)
+    untrimmed_db, _, _ = _holdft_run(folder / f"{name}0.raw", output)
+    return [("ft_db", ft_db), ("ft_phase_deg", phase), ("ft_untrimmed_db", untrimmed_db)] + q1
+
+
 def bench_holdft(folder):
-    ft_db, phase, q1 = _holdft_run(folder / "holdft.raw")
-    untrimmed_db, _, _ = _holdft_run(folder / "holdft0.raw")
-    return [("ft_db", ft_db),
-            ("ft_phase_deg", phase),
-            ("ft_untrimmed_db", untrimmed_db),
-            ("q1_hold_ua", q1)]
+    return _feedthrough(folder, "holdft", "out")
 
 
-def bench_droop(folder):
-    plot = read_plot(folder / "droop.raw")
+def bench_coreft(folder):
+    return _feedthrough(folder, "coreft", "xdut.hold")
+
+
+def _droop_run(path):
+    plot = read_plot(path)
     t = plot["time"]
     edges = measure.crossings(t, core_clock(plot), falling=True)
     needed = SETTLE_CYCLES + DROOP_CROSSINGS
     if len(edges) < needed:
-        raise BenchError(f"droop: {len(edges)} core track-to-hold crossings, {needed} needed")
+        raise BenchError(f"{path}: {len(edges)} core track-to-hold crossings, {needed} needed")
     edges = edges[SETTLE_CYCLES:needed]
 
-    nodes = [plot["v(xdut.holdp)"], plot["v(xdut.holdn)"]]
+    holdp, holdn = plot["v(xdut.holdp)"], plot["v(xdut.holdn)"]
     start, stop = DROOP_WINDOW_PS[0] * PS, DROOP_WINDOW_PS[1] * PS
-    droop = max(measure.droop_mv(t, node, edge, start, stop, PERIOD / 2)
-                for edge in edges for node in nodes)
+    differential = max(measure.droop_mv(t, holdp - holdn, edge, start, stop, PERIOD / 2)
+                       for edge in edges)
+    common = max(measure.droop_mv(t, (holdp + holdn) / 2, edge, start, stop, PERIOD / 2)
+                 for edge in edges)
     track_hbts = [plot[plot.find(vector)] for vector in TRACK_HBT_VECTORS]
     offtrack = measure.peak_current_ua(t, track_hbts, [(edge + start, edge + stop)
                                                        for edge in edges])
-    pin_diff = measure.mean_level_mv(t, plot["v(inp)"] - plot["v(inn)"], edges[0],
-                                     edges[0] + DROOP_CROSSINGS * PERIOD)
-    return [("droop_mv", droop), ("pin_diff_mv", pin_diff), ("offtrack_ua", offtrack)]
+    pins = measure.mean_level_mv(t, plot["v(inp)"] - plot["v(inn)"], edges[0],
+                                 edges[0] + DROOP_CROSSINGS * PERIOD)
+    return differential, common, offtrack, pins
+
+
+def bench_droop(folder):
+    """Differential droop at +150 mV and at -150 mV at the pins, the larger of the two."""
+    figures = {}
+    for polarity, sign in (("pos", 1), ("neg", -1)):
+        differential, common, offtrack, pins = _droop_run(folder / f"droop_{polarity}.raw")
+        if abs(pins - sign * DROOP_PIN_MV) > DROOP_PIN_TOLERANCE_MV:
+            raise BenchError(f"droop_{polarity}.raw: the pins see {pins:.1f} mV, not "
+                             f"{sign * DROOP_PIN_MV:+.0f} mV")
+        figures[polarity] = (differential, common, offtrack, pins)
+    return [("droop_mv", max(figures["pos"][0], figures["neg"][0])),
+            ("droop_pos_mv", figures["pos"][0]),
+            ("droop_neg_mv", figures["neg"][0]),
+            ("cm_droop_mv", max(figures["pos"][1], figures["neg"][1])),
+            ("offtrack_ua", max(figures["pos"][2], figures["neg"][2])),
+            ("pin_diff_pos_mv", figures["pos"][3]),
+            ("pin_diff_neg_mv", figures["neg"][3])]
+
+
+def bench_acq(folder):
+    """First held sample after a full-scale step at the pins, against the settled held value."""
+    plot = read_plot(folder / "acq.raw")
+    t = plot["time"]
+    pins = plot["v(inp)"] - plot["v(inn)"]
+    step = measure.step_time(t, pins)
+    edges = measure.crossings(t, pin_clock(plot), falling=True)
+    before, after = edges[edges < step], edges[edges > step]
+    if len(before) == 0 or len(after) <= ACQ_FINAL_CYCLES:
+        raise BenchError(f"acq: {len(before)} samples before the step and {len(after)} after it, "
+                         f"at least 1 and {ACQ_FINAL_CYCLES + 1} needed")
+    difference = plot["v(outp)"] - plot["v(outn)"]
+    reads = np.array([before[-1], after[0], after[ACQ_FINAL_CYCLES]]) + READ_DELAY_PS * PS
+    previous, first, final = measure.read_at(t, difference, reads)
+    output_step = final - previous
+    if abs(output_step) * 1e3 < ACQ_MIN_STEP_MV:
+        raise BenchError(f"acq: the held output moves by {output_step * 1e3:.1f} mV, so the step "
+                         "did not reach it")
+    pin_step = (measure.read_at(t, pins, [after[ACQ_FINAL_CYCLES]])[0]
+                - measure.read_at(t, pins, [before[-1]])[0])
+    return [("acq_error_pct", abs(first - final) / abs(output_step) * 100),
+            ("pin_step_mv", pin_step * 1e3),
+            ("held_step_mv", output_step * 1e3)]
 
 
 def _ac_plot(path):
@@ -263,7 +345,9 @@ BENCHES = {
     "function": bench_function,
     "sfdr": bench_sfdr,
     "holdft": bench_holdft,
+    "coreft": bench_coreft,
     "droop": bench_droop,
+    "acq": bench_acq,
     "track": bench_track,
     "sparam": bench_sparam,
     "noise": bench_noise,

@@ -200,6 +200,38 @@ def test_peak_current_and_mean_level():
     assert measure.mean_level_mv(t, level, 0, 100e-12) == pytest.approx(150.0, abs=1e-6)
 
 
+# Q1 off margin
+
+def q1_record(hold_peak, track_level):
+    t = jittered_grid(110e-12, 0.2e-12, seed=3)
+    in_hold = t < 50e-12
+    vbe = np.where(in_hold, np.where(t < 10e-12, 0.7, 0.3 + (hold_peak - 0.3) * (t > 30e-12) * (t < 32e-12)),
+                   track_level + 0.02 * np.sin(2 * np.pi * 40e9 * (t - 75e-12)))
+    emitter = 1.9 + 0.1 * np.sin(2 * np.pi * 4.84375e9 * t)
+    return t, emitter + vbe, emitter
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_q1_off_margin_takes_the_worst_follower(order):
+    t, base_a, emitter_a = q1_record(0.38, 0.90)
+    _, base_b, emitter_b = q1_record(0.33, 0.86)
+    junctions = [(base_a, emitter_a), (base_b, emitter_b)][::1 - 2 * order]
+    hold, track, margin = measure.q1_off_margin(t, junctions, [(15e-12, 50e-12)], [(75e-12, 100e-12)])
+    assert hold == pytest.approx(0.38, abs=1e-9)
+    assert track == pytest.approx(0.86, abs=1e-3)
+    assert margin == pytest.approx(0.48, abs=1e-3)
+
+
+def test_q1_off_margin_rejects_missing_windows_and_bad_vectors():
+    t, base, emitter = q1_record(0.38, 0.90)
+    with pytest.raises(MeasurementError, match="no followers"):
+        measure.q1_off_margin(t, [(base, emitter)], [], [(75e-12, 100e-12)])
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.q1_off_margin(t, [(base, emitter)], [(15e-12, 50e-12)], [(75e-12, 120e-12)])
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.q1_off_margin(t, [(base, emitter * np.nan)], [(15e-12, 50e-12)], [(75e-12, 100e-12)])
+
+
 # S11
 
 FREQ = np.logspace(7, math.log10(5e9), 41)

@@ -51,7 +51,7 @@ def clock_vectors(t, prefix, first_fall):
 
 # function
 
-def write_function(folder, holds=True):
+def write_function(folder, holds=True, early_spur_dbc=None):
     t = jittered_grid(8.3e-9, 0.5e-12)
     omega = 2 * np.pi * FUNCTION_TONE
 
@@ -64,7 +64,14 @@ def write_function(folder, holds=True):
         return tone(times) + 0.15 * amplitude(-15) * np.cos(2 * omega * times)
 
     if holds:
-        difference = np.where(core_phase(t) < PERIOD / 2, tone(t - core_phase(t)), tracked(t))
+        sample = t - core_phase(t)
+        held = tone(sample)
+        if early_spur_dbc is not None:
+            # the early part of each hold phase carries a spur that has settled by the second read
+            early = core_phase(t) < 30e-12
+            held = held + np.where(early, 0.15 * amplitude(early_spur_dbc)
+                                   * np.cos(5 * omega * sample + 0.2), 0.0)
+        difference = np.where(core_phase(t) < PERIOD / 2, held, tracked(t))
     else:
         difference = 0.15 * np.cos(omega * (t - 3e-12) + 0.5)
     outp, outn = split(difference, 1.6)
@@ -79,19 +86,41 @@ def test_function_held_output(tmp_path, capsys):
     assert code == 0, err
     result = figures(out)
     assert result["held_sndr_db"] == pytest.approx(40.0, abs=0.05)
+    assert result["held_sndr_first_db"] == pytest.approx(40.0, abs=0.05)
+    assert result["held_sndr_second_db"] == pytest.approx(40.0, abs=0.05)
     assert result["reads"] == 128
+
+
+def test_function_reads_apart_show_settling(tmp_path, capsys):
+    write_function(tmp_path, early_spur_dbc=-30)
+    code, out, err = run(tmp_path, "function", capsys)
+    assert code == 0, err
+    result = figures(out)
+    assert result["held_sndr_first_db"] == pytest.approx(-10 * math.log10(1e-3 + 1e-4), abs=0.05)
+    assert result["held_sndr_second_db"] == pytest.approx(40.0, abs=0.05)
+    assert result["held_sndr_db"] == pytest.approx(-10 * math.log10((1.1e-3 + 1e-4) / 2), abs=0.05)
 
 
 def test_function_tracking_output_scores_low(tmp_path, capsys):
     write_function(tmp_path, holds=False)
     code, out, err = run(tmp_path, "function", capsys)
     assert code == 0, err
-    spread = 2 * np.pi * FUNCTION_TONE * post.SECOND_READ_PS * 1e-12 / 2
+    spread = 2 * np.pi * FUNCTION_TONE * post.FIRST_READ_PS * 1e-12 / 2
     assert figures(out)["held_sndr_db"] == pytest.approx(-20 * math.log10(math.tan(spread)),
                                                          abs=0.05)
 
 
 # sfdr
+
+def q1_junction(t, hold_node, vbe_hold, vbe_track):
+    """Q1's base over its hold node: a turn-off transient before 15 ps into hold that must not
+    count, a level in hold, and a settled track V_BE with a ripple that averages out."""
+    phase = core_phase(t)
+    vbe = np.select([phase < 12e-12, phase < PERIOD / 2],
+                    [0.6, vbe_hold - 0.02 + 0.02 * np.clip((phase - 15e-12) / 30e-12, 0, 1)],
+                    vbe_track + 0.01 * np.sin(2 * np.pi * 50e9 * (phase - PERIOD / 2 - 25e-12)))
+    return hold_node + vbe
+
 
 def write_sfdr(folder, pin_amplitude=0.15, worst_follower="p", q1_larger="n", hd2=-50, hd3=-45):
     for path in NETLIST_CASE.iterdir():
@@ -108,7 +137,8 @@ def write_sfdr(folder, pin_amplitude=0.15, worst_follower="p", q1_larger="n", hd
     def tracked(times):
         return tone(times) + 0.15 * amplitude(-20) * np.cos(3 * omega * times)
 
-    difference = np.where(core_phase(t) < PERIOD / 2, tone(t - core_phase(t)), tracked(t))
+    # the output holds until 5 ps past the core's next edge, so the late read still sees a held value
+    difference = np.where(core_phase(t) < PERIOD / 2 + 5e-12, tone(t - core_phase(t)), tracked(t))
     outp, outn = split(difference, 2.2)
     inp, inn = split(pin_amplitude * np.cos(omega * t), 2.5)
 
@@ -123,22 +153,18 @@ def write_sfdr(folder, pin_amplitude=0.15, worst_follower="p", q1_larger="n", hd
     holdn = (1.92 if worst_follower == "p" else 1.90) - swing
     holdp = np.where((t > 0.5e-9) & (t < 0.6e-9), 1.0, holdp)
 
-    # Q1 emitter currents: on in track, a spike at turn-off, leakage in hold
-    phase = core_phase(t)
-    in_hold = (phase > 5e-12) & (phase < 45e-12)
-    turn_off = (phase > 1e-12) & (phase < 4e-12)
-    leak_p, leak_n = (0.2e-6, 0.35e-6) if q1_larger == "n" else (0.35e-6, 0.2e-6)
-    ie_p = np.where(in_hold, -leak_p, np.where(turn_off, -5e-6, -2e-3))
-    ie_n = np.where(in_hold, leak_n, np.where(turn_off, -5e-6, -2e-3))
+    # Q1: the larger hold V_BE and the smaller track V_BE on the side named by q1_larger
+    hold_p, hold_n = (0.30, 0.33) if q1_larger == "n" else (0.33, 0.30)
+    track_p, track_n = (0.90, 0.88) if q1_larger == "n" else (0.88, 0.90)
 
     vectors = [("time", t), ("v(outp)", outp), ("v(outn)", outn), ("v(inp)", inp),
                ("v(inn)", inn), ("v(vcc)", supply_voltage), ("i(vvcc)", supply_current),
                ("v(xdut.holdp)", holdp), ("v(xdut.holdn)", holdn),
+               ("v(xdut.qbp)", q1_junction(t, holdp, hold_p, track_p)),
+               ("v(xdut.qbn)", q1_junction(t, holdn, hold_n, track_n)),
                ("v(xdut.bufp)", np.full(len(t), 2.3)), ("v(xdut.bufn)", np.full(len(t), 2.3)),
                ("v(xdut.xcore.tail)", np.full(len(t), 1.0)),
-               ("v(xdut.xcore.xarray.drive)", np.full(len(t), 2.0)),
-               ("i(@q.xdut.xcore.xq1p.qnpn13g2[ie])", ie_p),
-               ("i(@q.xdut.xcore.xq1n.qnpn13g2[ie])", ie_n)]
+               ("v(xdut.xcore.xarray.drive)", np.full(len(t), 2.0))]
     vectors += clock_vectors(t, "ckin", FIRST_FALL)
     vectors += clock_vectors(t, "xdut.ck", FIRST_FALL + CORE_DELAY)
     write_raw(folder / "sfdr.raw", vectors)
@@ -157,7 +183,11 @@ def test_sfdr_figures(tmp_path, capsys, worst_follower, q1_larger):
     assert result["sfdr_db"] == pytest.approx(45.0, abs=0.01)
     assert result["power_mw"] == pytest.approx(231.0, rel=2e-3)
     assert result["pin_vpp_mv"] == pytest.approx(300.0, rel=1e-6)
-    assert result["q1_hold_ua"] == pytest.approx(0.35)
+    assert result["sfdr_early_db"] == pytest.approx(45.0, abs=0.01)
+    assert result["sfdr_late_db"] == pytest.approx(45.0, abs=0.01)
+    assert result["q1_vbe_hold_v"] == pytest.approx(0.33, abs=2e-3)
+    assert result["q1_vbe_track_v"] == pytest.approx(0.88, abs=1e-3)
+    assert result["q1_off_margin_v"] == pytest.approx(0.55, abs=3e-3)
     assert result["vce_max_v"] == pytest.approx(expected["vce_" + worst_follower], abs=2e-3)
     assert f"worst HBT: xdut.xcore.xq1{worst_follower}" in out.splitlines()
 
@@ -214,9 +244,10 @@ def test_sfdr_fails_on_a_short_run(tmp_path, capsys):
     assert "crossings" in err
 
 
-# holdft
+# holdft and coreft
 
-def write_holdft(path, ft_dbc, phase_deg, second_edge=False, edge=520e-12):
+def write_holdft(path, ft_dbc, phase_deg, second_edge=False, edge=520e-12, output="out",
+                 vbe_hold=(0.31, 0.36)):
     t = jittered_grid(1.1e-9, 0.25e-12, seed=4)
     omega = 2 * np.pi * SFDR_TONE
     back = -0.2 if second_edge else 0.2
@@ -229,20 +260,36 @@ def write_holdft(path, ft_dbc, phase_deg, second_edge=False, edge=520e-12):
     difference = np.where(t < edge, track, hold + settling)
     outp, outn = split(difference, 1.6)
 
-    # Q1 leaks after turn-off; a spike before 5 ps and one after the window must not count
+    # Q1's V_BE: 0.87 and 0.89 in track with a ripple that the fit window averages out, a
+    # turn-off transient before 15 ps into hold, and a peak in hold that the window must catch
     since = t - edge
-    ie_p = np.select([since < 0, since < 3e-12, since < 520e-12, since < 540e-12],
-                     [-2e-3, -10e-6, -0.5e-6, -3e-6], -2e-3)
-    ie_n = np.select([since < 0, since < 3e-12, since < 520e-12], [-2e-3, -10e-6, 0.8e-6],
-                     -2e-3)
+    ripple = 0.01 * np.sin(2 * np.pi * SFDR_TONE * since)
+
+    def junction(track_vbe, hold_vbe):
+        vbe = np.select([since < 0, since < 12e-12, since < 300e-12, since < 310e-12],
+                        [track_vbe + ripple, 0.6, 0.25, hold_vbe], 0.25)
+        hold_node = 1.9 + 0.1 * np.cos(omega * t)
+        return hold_node + vbe, hold_node
+
+    qbp, holdp = junction(0.89, vbe_hold[0])
+    qbn, holdn = junction(0.87, vbe_hold[1])
     ckp, ckn = split(core, 2.5)
-    write_raw(path, [("time", t), ("v(outp)", outp), ("v(outn)", outn), ("v(xdut.ckp)", ckp),
-                     ("v(xdut.ckn)", ckn), ("i(@q.xdut.xcore.xq1p.qnpn13g2[ie])", ie_p),
-                     ("i(@q.xdut.xcore.xq1n.qnpn13g2[ie])", ie_n)])
+    vectors = [("time", t), ("v(xdut.ckp)", ckp), ("v(xdut.ckn)", ckn), ("v(xdut.qbp)", qbp),
+               ("v(xdut.qbn)", qbn)]
+    if output == "out":
+        vectors += [("v(outp)", outp), ("v(outn)", outn), ("v(xdut.holdp)", holdp),
+                    ("v(xdut.holdn)", holdn)]
+    else:
+        # coreft reads the hold nodes themselves, so they carry the difference
+        vectors += [("v(xdut.holdp)", holdp + difference / 2), ("v(xdut.holdn)", holdn - difference / 2)]
+        vectors[3] = ("v(xdut.qbp)", qbp + difference / 2)
+        vectors[4] = ("v(xdut.qbn)", qbn - difference / 2)
+    write_raw(path, vectors)
 
 
-def test_holdft_figures(tmp_path, capsys):
-    write_holdft(tmp_path / "holdft.raw", -40, 150)
+@pytest.mark.parametrize("vbe_hold", [(0.31, 0.36), (0.36, 0.31)])
+def test_holdft_figures(tmp_path, capsys, vbe_hold):
+    write_holdft(tmp_path / "holdft.raw", -40, 150, vbe_hold=vbe_hold)
     write_holdft(tmp_path / "holdft0.raw", -31, -30)
     code, out, err = run(tmp_path, "holdft", capsys)
     assert code == 0, err
@@ -250,7 +297,20 @@ def test_holdft_figures(tmp_path, capsys):
     assert result["ft_db"] == pytest.approx(-40.0, abs=0.01)
     assert result["ft_phase_deg"] == pytest.approx(150.0, abs=0.1)
     assert result["ft_untrimmed_db"] == pytest.approx(-31.0, abs=0.01)
-    assert result["q1_hold_ua"] == pytest.approx(0.8)
+    assert result["q1_vbe_hold_v"] == pytest.approx(0.36, abs=1e-6)
+    assert result["q1_vbe_track_v"] == pytest.approx(0.87, abs=1e-3)
+    assert result["q1_off_margin_v"] == pytest.approx(0.51, abs=1e-3)
+
+
+def test_coreft_reads_the_hold_nodes(tmp_path, capsys):
+    write_holdft(tmp_path / "coreft.raw", -38, 100, output="hold")
+    write_holdft(tmp_path / "coreft0.raw", -30, 10, output="hold")
+    code, out, err = run(tmp_path, "coreft", capsys)
+    assert code == 0, err
+    result = figures(out)
+    assert result["ft_db"] == pytest.approx(-38.0, abs=0.01)
+    assert result["ft_phase_deg"] == pytest.approx(100.0, abs=0.1)
+    assert result["ft_untrimmed_db"] == pytest.approx(-30.0, abs=0.01)
 
 
 def test_holdft_needs_both_runs(tmp_path, capsys):
@@ -268,61 +328,136 @@ def test_holdft_needs_a_single_edge(tmp_path, capsys):
     assert "2 track-to-hold crossings, exactly one expected" in err
 
 
+def test_coreft_needs_the_hold_nodes(tmp_path, capsys):
+    write_holdft(tmp_path / "coreft.raw", -38, 100)
+    write_holdft(tmp_path / "coreft0.raw", -30, 10)
+    plot = post.read_plot(tmp_path / "coreft.raw")
+    write_raw(tmp_path / "coreft.raw",
+              [(name, plot[name]) for name in plot.names if name != "v(xdut.holdn)"])
+    code, out, err = run(tmp_path, "coreft", capsys)
+    assert code != 0 and out == ""
+    assert "v(xdut.holdn)" in err
+
+
 # droop
 
-def write_droop(folder, larger="p"):
+def write_droop(path, differential_mv, common_mv=30.0, pins_mv=150.0, worst_cycle=20):
+    """Hold nodes that fall together by common_mv and apart by differential_mv per hold phase,
+    after a 29 mV pedestal that ends just before the window."""
     t = np.arange(0, 2.7e-9, 0.1e-12)
     phase = core_phase(t)
     cycle = np.floor((t - FIRST_FALL - CORE_DELAY) / PERIOD).astype(int)
     in_hold = phase < PERIOD / 2
 
-    # droop in mV per hold phase; cycle 5 settles and cycle 20 is the worst used one
-    droop_p = np.where(cycle == 20, 2.9, 2.0)
-    droop_n = np.full(len(t), 2.6)
-    if larger == "n":
-        droop_p, droop_n = droop_n, np.where(cycle == 20, 2.9, 2.0)
-    droop_p = np.where(cycle == 5, 9.0, droop_p)
+    # cycle 5 settles and is left out; cycle worst_cycle is the worst one used
+    differential = np.where(cycle == worst_cycle, differential_mv, 0.6 * differential_mv)
+    differential = np.where(cycle == 5, 9.0, differential)
 
     edge = np.clip((phase - 10e-12) / 2e-12, 0, 1)
     pedestal = 29e-3 * (1 - np.cos(np.pi * edge)) / 2
     tracking = 0.05 * np.sin(2 * np.pi * 1.3e9 * t)
+    ramp = phase / 50e-12 * 1e-3
+    common = 1.85 - pedestal - common_mv * ramp
+    holdp = np.where(in_hold, common + 0.05 - differential * ramp / 2, 1.9 + tracking)
+    holdn = np.where(in_hold, common - 0.05 + differential * ramp / 2, 1.8 - tracking)
 
-    def hold_node(droop, common):
-        held = common - pedestal - droop * 1e-3 * phase / 50e-12
-        return np.where(in_hold, held, common + tracking)
-
-    pins = np.where(t < 1.5e-9, 0.0, 0.15 + 0.002 * np.sin(2 * np.pi * 10e9 * t))
+    pins = np.where(t < 1.5e-9, 0.0, pins_mv * 1e-3 + 0.002 * np.sin(2 * np.pi * 10e9 * t))
     inp, inn = split(pins, 2.5)
     off = (phase > 12e-12) & (phase < 43e-12)
     ic_p = np.where(off, 0.3e-6, 1e-3)
     ic_n = np.where(off, -0.45e-6, 1e-3)
-    vectors = [("time", t), ("v(xdut.holdp)", hold_node(droop_p, 1.9)),
-               ("v(xdut.holdn)", hold_node(droop_n, 1.8)), ("v(inp)", inp), ("v(inn)", inn),
-               ("i(@q.xdut.xcore.xq3p.qnpn13g2[ic])", ic_p),
+    vectors = [("time", t), ("v(xdut.holdp)", holdp), ("v(xdut.holdn)", holdn), ("v(inp)", inp),
+               ("v(inn)", inn), ("i(@q.xdut.xcore.xq3p.qnpn13g2[ic])", ic_p),
                ("i(@q.xdut.xcore.xq3n.qnpn13g2[ic])", ic_n)]
     vectors += clock_vectors(t, "xdut.ck", FIRST_FALL + CORE_DELAY)
-    write_raw(folder / "droop.raw", vectors)
+    write_raw(path, vectors)
 
 
-@pytest.mark.parametrize("larger", ["p", "n"])
-def test_droop_figures(tmp_path, capsys, larger):
-    write_droop(tmp_path, larger)
+@pytest.mark.parametrize("positive, negative", [(1.0, 0.7), (0.7, 1.0)])
+def test_droop_is_differential_and_the_larger_polarity(tmp_path, capsys, positive, negative):
+    write_droop(tmp_path / "droop_pos.raw", positive)
+    write_droop(tmp_path / "droop_neg.raw", negative, pins_mv=-150.0)
     code, out, err = run(tmp_path, "droop", capsys)
     assert code == 0, err
     result = figures(out)
-    assert result["droop_mv"] == pytest.approx(2.9, abs=0.01)
-    assert result["pin_diff_mv"] == pytest.approx(150.0, abs=0.01)
+    assert result["droop_mv"] == pytest.approx(1.0, abs=0.01)
+    assert result["droop_pos_mv"] == pytest.approx(positive, abs=0.01)
+    assert result["droop_neg_mv"] == pytest.approx(negative, abs=0.01)
+    assert result["cm_droop_mv"] == pytest.approx(30.0, abs=0.05)
+    assert result["pin_diff_pos_mv"] == pytest.approx(150.0, abs=0.01)
+    assert result["pin_diff_neg_mv"] == pytest.approx(-150.0, abs=0.01)
     assert result["offtrack_ua"] == pytest.approx(0.45)
 
 
+@pytest.mark.parametrize("pins_mv", [0.0, 150.0])
+def test_droop_fails_when_the_negative_run_misses_its_input(tmp_path, capsys, pins_mv):
+    write_droop(tmp_path / "droop_pos.raw", 1.0)
+    write_droop(tmp_path / "droop_neg.raw", 1.0, pins_mv=pins_mv)
+    code, out, err = run(tmp_path, "droop", capsys)
+    assert code != 0 and out == ""
+    assert "droop_neg.raw: the pins see" in err
+
+
 def test_droop_fails_on_too_few_crossings(tmp_path, capsys):
-    write_droop(tmp_path)
-    plot = post.read_plot(tmp_path / "droop.raw")
+    write_droop(tmp_path / "droop_pos.raw", 1.0)
+    write_droop(tmp_path / "droop_neg.raw", 1.0, pins_mv=-150.0)
+    plot = post.read_plot(tmp_path / "droop_neg.raw")
     short = plot.scale < 2.0e-9
-    write_raw(tmp_path / "droop.raw", [(name, plot[name][short]) for name in plot.names])
+    write_raw(tmp_path / "droop_neg.raw", [(name, plot[name][short]) for name in plot.names])
     code, out, err = run(tmp_path, "droop", capsys)
     assert code != 0 and out == ""
     assert "crossings" in err
+
+
+# acq
+
+ACQ_STEP = 2.065e-9
+
+
+def write_acq(folder, first_error_mv, sign=-1, output_step_mv=360.0, pins_step_mv=300.0):
+    t = jittered_grid(3.2e-9, 0.5e-12, seed=6)
+    pins = -pins_step_mv / 2e3 + pins_step_mv * 1e-3 * np.clip((t - ACQ_STEP + 10e-12) / 20e-12, 0, 1)
+    inp, inn = split(pins, 2.4)
+
+    # one held value per pin clock cycle, changing 5 ps after each crossing; the sample after
+    # the step is short by first_error_mv and the ones after it settle
+    sample = np.floor((t - FIRST_FALL - 5e-12) / PERIOD)
+    first = np.floor((ACQ_STEP - FIRST_FALL) / PERIOD) + 1
+    final = output_step_mv / 2e3
+    held = np.select([sample < first, sample == first, sample == first + 1],
+                     [-final, final - first_error_mv * 1e-3, final - 0.3e-3], final)
+    outp, outn = split(sign * held, 1.6)
+    write_raw(folder / "acq.raw", [("time", t), ("v(outp)", outp), ("v(outn)", outn),
+                                   ("v(inp)", inp), ("v(inn)", inn)]
+              + clock_vectors(t, "ckin", FIRST_FALL))
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_acq_error_of_the_first_sample(tmp_path, capsys, sign):
+    write_acq(tmp_path, 1.8, sign=sign)
+    code, out, err = run(tmp_path, "acq", capsys)
+    assert code == 0, err
+    result = figures(out)
+    assert result["acq_error_pct"] == pytest.approx(0.5, abs=1e-6)
+    assert result["pin_step_mv"] == pytest.approx(300.0, abs=1e-6)
+    assert result["held_step_mv"] == pytest.approx(sign * 360.0, abs=1e-6)
+
+
+def test_acq_fails_when_the_output_does_not_move(tmp_path, capsys):
+    write_acq(tmp_path, 0.0, output_step_mv=20.0)
+    code, out, err = run(tmp_path, "acq", capsys)
+    assert code != 0 and out == ""
+    assert "did not reach it" in err
+
+
+def test_acq_fails_on_a_record_too_short_for_the_final_value(tmp_path, capsys):
+    write_acq(tmp_path, 1.8)
+    plot = post.read_plot(tmp_path / "acq.raw")
+    short = plot.scale < 2.9e-9
+    write_raw(tmp_path / "acq.raw", [(name, plot[name][short]) for name in plot.names])
+    code, out, err = run(tmp_path, "acq", capsys)
+    assert code != 0 and out == ""
+    assert "after it" in err
 
 
 # track
@@ -502,9 +637,10 @@ def test_missing_files_fail(tmp_path, capsys, bench):
     assert "missing" in err and ".raw" in err
 
 
-@pytest.mark.parametrize("bench", ["function", "droop", "step"])
-def test_garbled_files_fail(tmp_path, capsys, bench):
-    (tmp_path / f"{bench}.raw").write_bytes(b"Title: x\nPlotname: y\nthis is not a header\n")
+@pytest.mark.parametrize("bench, name", [("function", "function"), ("droop", "droop_pos"),
+                                         ("step", "step"), ("acq", "acq")])
+def test_garbled_files_fail(tmp_path, capsys, bench, name):
+    (tmp_path / f"{name}.raw").write_bytes(b"Title: x\nPlotname: y\nthis is not a header\n")
     code, out, err = run(tmp_path, bench, capsys)
     assert code != 0 and out == ""
     assert "garbled" in err

@@ -10,7 +10,7 @@ CORNER ?= tt
 SIM = run() { $(SIGNOFF) sim signoff/ronhold.toml "$$@" > build/sim.log 2>&1; code=$$?; cat build/sim.log; \
 	  ! grep -q "not measured" build/sim.log && test $$code -le 1; }; mkdir -p build && run
 
-.PHONY: test pytest signoff layout main sim sfdr-long trim read-delay clean
+.PHONY: test pytest signoff layout main sim sfdr-long trim read-delay crossed clean
 
 # what CI runs: the measurement tests, every sign-off configuration, then the open list
 test: pytest signoff
@@ -56,6 +56,14 @@ trim:
 # sweep the read delay over the hold phase at every corner and commit the latest safe one
 read-delay:
 	$(PYTHON) scripts/read_delay.py
+
+# every bench but function once at the crossings beyond the locked corners, outside CI
+CROSSED = slow_cold_high,slow_hot_high,fast_cold,fast_cold_low,fast_hot_low,slow_cold_fast_passives,slow_hot_fast_passives,fast_cold_slow_passives,fast_hot_slow_passives
+crossed:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/crossed/ronhold_crossed.toml track sfdr holdft droop acq sparam noise step \
+	  --corner $(CROSSED) --samples 0 --out build/crossed > build/crossed.log 2>&1; \
+	  code=$$?; cat build/crossed.log; ! grep -q "not measured" build/crossed.log && test $$code -le 1
 
 clean:
 	rm -rf build

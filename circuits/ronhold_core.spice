@@ -4,8 +4,14 @@
 * followers Q1
 * 6 mA into a 120 ohm R_L pulls the base down by 0.72 V in hold (0.65 V with the bcs R_L),
 * which keeps Q1 off with the base amplitude of 110 mV that the gain ahead of it gives.
-XQ1p vcc inp holdp gnd npn13G2 Nx=6   $ I_T1 = 6 mA at 1 mA per Nx
-XQ1n vcc inn holdn gnd npn13G2 Nx=6
+XQ1p cq inp holdp gnd npn13G2 Nx=6   $ I_T1 = 6 mA at 1 mA per Nx
+XQ1n cq inn holdn gnd npn13G2 Nx=6
+
+* shared collector drop
+* Q1 draws I_T1 in track only, so cq sits 0.13 to 0.48 V under vcc over the cycle. That takes
+* Q1's Vce under 1.46 V through the hold-to-track dip, and still leaves 0.6 V at the signal's peak.
+XRQ vcc cq gnd rppd w=10u l=1.7u   $ 51 ohm
+XCQ cq gnd cap_cmim w=26u l=26u   $ 1 pF keeps the drop from following each track phase in full
 
 * steering pairs
 XQ3p holdp ckp tailp gnd npn13G2 Nx=6   $ track side

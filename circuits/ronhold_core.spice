@@ -25,8 +25,6 @@ XMTn tailn vbn gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60
 * hold capacitors
 XCHp holdp gnd cap_cmim w=11.5u l=11.5u   $ 200 fF, about 280 fF with the array and devices
 XCHn holdn gnd cap_cmim w=11.5u l=11.5u
-XCWHp holdp gnd cparasitic c=5f   $ wire estimate until drawn
-XCWHn holdn gnd cparasitic c=5f
 
 * cascode bias at vcc - 0.75 V
 XRCAS vcc vcas gnd rppd w=1u l=14u   $ 3.75 k at 200 uA
@@ -101,10 +99,6 @@ XSP0p fp0p s0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1   $ parks an unselected bit
 XSP1p fp1p s1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
 XSP2p fp2p s2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 XSP3p fp3p s3 vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XCW0p fp0p gnd cparasitic c=2f   $ far-plate wire estimates
-XCW1p fp1p gnd cparasitic c=2f
-XCW2p fp2p gnd cparasitic c=2f
-XCW3p fp3p gnd cparasitic c=2f
 
 * n-side array, the mirror image
 XA0n_0 holdn fp0n cap_cmim w=1.2u l=1.2u
@@ -130,8 +124,4 @@ XSP0n fp0n s0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
 XSP1n fp1n s1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
 XSP2n fp2n s2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 XSP3n fp3n s3 vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XCW0n fp0n gnd cparasitic c=2f
-XCW1n fp1n gnd cparasitic c=2f
-XCW2n fp2n gnd cparasitic c=2f
-XCW3n fp3n gnd cparasitic c=2f
 .ends ronhold_core

@@ -25,7 +25,12 @@ def layer(name):
     return layout.layer(*LAYERS[name])
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 def box(cell, name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
     cell.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -47,6 +52,7 @@ def label(cell, name, text, x, y):
 
 def cut_array(cell, cut, x, y, columns, rows):
     size, pitch = (0.42, 0.84) if cut == "tv1" else (0.19, 0.48)
+    x, y = snap(x), snap(y)
     width, height = size + (columns - 1) * pitch, size + (rows - 1) * pitch
     for i in range(columns):
         for j in range(rows):
@@ -253,6 +259,7 @@ def draw_followers(cell, keep_drain):
     box(cell, "m2", q1["b"].right + 0.1, 26.65, q7["c"].left + 0.1, q7["c"].top)
     in_x = (q1["b"].right + q7["c"].left) / 2
     cut_array(cell, "v1", in_x, q1["b"].center().y, 1, 1)
+    box(cell, "m2", in_x - 0.2, 26.55, in_x + 0.2, 27.06)
     via(cell, in_x, 26.86, "m2", "m3")
     vline(cell, "m3", in_x, 26.86, IN_Y, 0.4)
     via(cell, in_x, IN_Y, "m3", "m4")
@@ -350,13 +357,13 @@ def draw_drivers(cell):
     x = 57.6
     cut_array(cell, "v1", x, qd["c"].center().y, 1, 1)
     via(cell, x, qd["c"].center().y, "m2", "m3")
-    vline(cell, "m3", x, qk["e"].center().y, qd["c"].center().y, 0.4)
+    vline(cell, "m3", x, qk["e"].center().y - 0.6, qd["c"].center().y, 0.4)
     cut_array(cell, "v2", x, qk["e"].center().y, 1, 3)
 
     # driver emitter up to the switch sources and down to RD
     x = 60.2
     cut_array(cell, "v2", x, qd["e"].center().y, 1, 3)
-    vline(cell, "m3", x, qd["e"].center().y, 36.25, 0.4)
+    vline(cell, "m3", x, qd["e"].center().y - 0.6, 36.25, 0.4)
     via(cell, x, 36.25, "m1", "m3")
     box(cell, "m2", qd["e"].right - 0.2, 30.0, 66.9, 30.6)
     pull, pull_trans = place(cell, "rppd", {"w": "1u", "l": "3.4u"}, 66.0, 30.4)
@@ -382,7 +389,7 @@ def draw_switches(cell):
     box(cell, "tgo", 53.2, SN_Y - 0.6, 72.6, SN_Y + 4.55)
     box(cell, "tgo", 53.2, SP_Y - 0.62, 72.6, SP_Y + 4.62)
     box(cell, "nwell", 53.0, 43.0, 73.4, 51.3)
-    tap(cell, "ptap1", 18.5, 0.4, 53.5, 35.05)
+    tap(cell, "ptap1", 18.5, 0.4, 53.5, 35.15)
     tap(cell, "ntap1", 18.5, 1.0, 53.5, 49.6)
     hline(cell, "m1", DRV_X - 0.2, 72.4, 36.25, 0.5)
     via(cell, DRV_X, 36.25, "m1", "m3")
@@ -514,7 +521,7 @@ def draw_trim(cell):
         # inverted bit into the second inverter
         via(cell, middle, 42.2, "m2", "m3")
         hline(cell, "m3", middle - 0.2, second_x + 0.5, 42.2, 0.4)
-        box(cell, "m2", second_x + 0.2, 41.95, second_x + 0.45, 42.45)
+        box(cell, "m2", second_x + 0.2, 41.9, second_x + 0.45, 42.5)
         cut_array(cell, "v2", second_x + 0.32, 42.2, 1, 1)
         cut_array(cell, "v1", second_x + 0.32, 42.2, 1, 1)
 

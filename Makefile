@@ -10,7 +10,7 @@ CORNER ?= tt
 SIM = run() { $(SIGNOFF) sim signoff/ronhold.toml "$$@" > build/sim.log 2>&1; code=$$?; cat build/sim.log; \
 	  ! grep -q "not measured" build/sim.log && test $$code -le 1; }; mkdir -p build && run
 
-.PHONY: test pytest signoff layout main sim sfdr-long trim clean
+.PHONY: test pytest signoff layout layout-png main sim sfdr-long trim clean
 
 # what CI runs: the measurement tests, every sign-off configuration, then the open list
 test: pytest signoff
@@ -35,6 +35,10 @@ layout: $(GDS)
 $(GDS): layout/ronhold_core.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ronhold_core.py -rd output=$@
+
+# the committed picture of the drawn core
+layout-png: $(GDS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd gds=$(GDS) -rd png=doc/ronhold_core_layout.png
 
 # the main job: the full-chain function and sfdr runs at the typical corner
 main:

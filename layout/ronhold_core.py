@@ -1,6 +1,4 @@
-# Layout of ronhold_core from the SG13G2 PCells; run by `make layout`.
-# The n side is drawn once in the cell ronhold_half and placed twice, mirrored about x = 0 for the p side.
-# All coordinates are in um; x grows away from the axis inside the half cell.
+# ronhold_core drawn from the SG13G2 PCells, in um; run by `make layout`
 
 import klayout.db as db
 
@@ -105,8 +103,8 @@ def mos(cell, kind, width, length, fingers, x, y, gate_side=1):
     edge = active.top if gate_side > 0 else active.bottom
     box(cell, "gatpoly", gates[0].left, edge + gate_side * 0.13, gates[-1].right, edge + gate_side * 0.55)
     for gate in gates:
-        centre = gate.center().x
-        box(cell, "cont", centre - 0.08, edge + gate_side * 0.26, centre + 0.08, edge + gate_side * 0.42)
+        middle = gate.center().x
+        box(cell, "cont", middle - 0.08, edge + gate_side * 0.26, middle + 0.08, edge + gate_side * 0.42)
     left, right = gates[0].center().x - 0.3, gates[-1].center().x + 0.3
     low, high = sorted((edge + gate_side * 0.21, edge + gate_side * 0.47))
     bar = db.DBox(left, low, right, high)
@@ -140,7 +138,7 @@ def tap(cell, kind, length, height, x, y):
     place(cell, kind, {"w": f"{length}u", "l": f"{height}u"}, x, y)
 
 
-# floorplan of the half cell
+# floorplan of the n half, with x growing away from the axis
 BUS_Y = 0.55            # gnd bus on Metal1, over the substrate tap
 GATE_Y = 12.34          # vbn bar on Metal1, over the tail gates
 TAIL_X = 12.0
@@ -215,7 +213,7 @@ def draw_followers(cell, keep_drain):
         for step in range(int((strip.width() - 0.4) / 0.48)):
             cut_array(cell, "v1", strip.left + 0.3 + 0.48 * step, strip.center().y, 1, 1)
 
-    # hold node from the track-side collector to the follower's emitter, and on up to the grid
+    # steering collectors up to the emitters above; one hold riser goes on to the grid
     for lower, upper in ((q3, q1), (q5, q7)):
         for step in range(4):
             x = lower["e"].left + 1.9 + 2.6 * step
@@ -274,7 +272,7 @@ def draw_followers(cell, keep_drain):
 
 
 def unit(cell, x, y, size=UNIT):
-    """A cap_cmim centred at (x, y); returns its Metal5 plate."""
+    """A cap_cmim centered at (x, y); returns its Metal5 plate."""
     device, trans = place(cell, "cmim", {"w": f"{size}u", "l": f"{size}u"}, x - size / 2, y - size / 2)
     return boxes(device, trans, "m5")[0]
 
@@ -291,12 +289,12 @@ def draw_grid(cell, hold_x):
     for x, y in ring:
         unit(cell, x, y)
     for metal, half_width in (("m5", 1.2), ("tm1", 0.82)):
-        centre_left, centre_right = left + PITCH / 2, right - PITCH / 2
-        centre_bottom, centre_top = bottom + PITCH / 2, top - PITCH / 2
-        box(cell, metal, centre_left - half_width, centre_bottom - half_width, centre_right + half_width, centre_bottom + half_width)
-        box(cell, metal, centre_left - half_width, centre_top - half_width, centre_right + half_width, centre_top + half_width)
-        box(cell, metal, centre_left - half_width, centre_bottom, centre_left + half_width, centre_top)
-        box(cell, metal, centre_right - half_width, centre_bottom, centre_right + half_width, centre_top)
+        ring_left, ring_right = left + PITCH / 2, right - PITCH / 2
+        ring_bottom, ring_top = bottom + PITCH / 2, top - PITCH / 2
+        box(cell, metal, ring_left - half_width, ring_bottom - half_width, ring_right + half_width, ring_bottom + half_width)
+        box(cell, metal, ring_left - half_width, ring_top - half_width, ring_right + half_width, ring_top + half_width)
+        box(cell, metal, ring_left - half_width, ring_bottom, ring_left + half_width, ring_top)
+        box(cell, metal, ring_right - half_width, ring_bottom, ring_right + half_width, ring_top)
     for x in (left + PITCH, right - PITCH):
         for y in (bottom + PITCH / 2, top - PITCH / 2):
             cut_array(cell, "tv1", x, y, 1, 1)
@@ -447,7 +445,7 @@ def draw_half(cell):
     hline(cell, "m2", 9.4, GRID_X + PITCH / 2 + 0.2, 38.75, 0.4)
     via(cell, GRID_X + PITCH / 2, 38.75, "m2", "m5")
 
-    # CCAS plate to the ring, and the centre gnd column
+    # CCAS plate to the ring, and the center gnd column
     box(cell, "m5", 10.4, GRID_Y + 1.0, GRID_X + 1.0, GRID_Y + 5.0)
     via(cell, 5.0, BUS_Y, "m1", "m3")
     vline(cell, "m3", 5.0, BUS_Y, 17.0, 0.4)
@@ -543,6 +541,7 @@ def draw_crossing(cell):
 
 
 def main():
+    # one half drawn once and placed twice, mirrored about x = 0 for the p side
     draw_half(half)
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.R0, 0, 0)))
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, 0, 0)))

@@ -105,3 +105,118 @@ built yet are also listed in ``signoff/pending``.
      - The model must carry a track-to-hold distortion term fitted from a clocked simulation of
        the core block at the same corner, and ``sfdr_error_db`` is the absolute difference.
      - Not built yet: ``model_bench`` in ``signoff/pending`` carries the rule.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and as waveforms from a clean-clone sign-off run, and the
+findings were worked from that run's own raw files. A second, separate read of the proposed
+changes found five more faults (rows 17 to 21), and one more case came from the sfdr records
+themselves (row 22). Each row below is now covered by the test or run that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - ``droop`` read 27.6 mV at slow_hot from the larger hold node, while the differential
+       hold voltage moved by 0.57 mV over the same window. The figure was the common-mode
+       hold step still settling, which the held signal does not carry.
+     - high
+     - ``droop_mv`` is the slope of holdp - holdn from 15 to 40 ps after the core's crossing,
+       times 50 ps, at +150 mV and at -150 mV at the pins, the larger of the two.
+       ``cm_droop_mv`` prints the common-mode slope beside it.
+     - ``droop`` at every corner at 100 C. ``tests/test_post.py``: a 30 mV common-mode ramp
+       with 1 mV of differential ramp reads 1 mV, the two polarities in both orders give the
+       larger, and a run whose pins miss their level fails.
+   * - 12
+     - ``q1_hold_ua`` read 46 to 258 uA while Q1's V_BE from 15 ps into hold stayed under
+       0.37 V. The current was displacement through C_BE and showed nothing about conduction.
+     - medium
+     - ``sfdr`` and ``holdft`` print ``q1_vbe_hold_v``, ``q1_vbe_track_v`` and
+       ``q1_off_margin_v``. Two project rows hold the margin at 0.35 V or more at every corner.
+     - Rows ``q1_off_margin`` (sfdr) and ``q1_off_margin_trough`` (holdft);
+       ``tests/test_measure.py`` and ``tests/test_post.py`` on junctions with known margins,
+       in both orders.
+   * - 13
+     - efdiff had no emitter followers, which the specification's signal path names, and at
+       slow_cold a follower and the pair take 1.9 V of V_BE, so the T degeneration's drop no
+       longer fits.
+     - high
+     - The followers are back, with a bypassed collector drop. The pair sits under a cascode
+       that takes the hold step, and the input stage's output rose to fit the stack.
+     - ``sfdr`` (``vce_max_v`` and SFDR), ``track`` and ``step`` at every corner.
+   * - 14
+     - ``noise`` read 548 uV at tt and 697 uV at slow_hot, because every stage after the input
+       ran near unity gain with 125 to 185 ohm of resistance.
+     - high
+     - Gain of about 1.5 from the pins to the Q1 bases, I_T1 of 6 mA into 120 ohm, and an
+       outbuf at more current and lower resistance.
+     - ``noise`` and ``sfdr`` at every corner.
+   * - 15
+     - At slow_cold each hold-to-track edge pulled both hold nodes down by 150 to 240 mV, and
+       the extracted core's capacitance will make it worse.
+     - medium
+     - ``function`` prints the SNDR of the first and of the second read of each hold phase
+       alone, so hold settling shows as a gap between them.
+     - ``function`` at every corner, with the extracted core; ``acq`` (row 21).
+   * - 16
+     - Q1's collector sat straight on vcc, at 1.55 V at tt and 1.61 V at slow_cold against
+       the 1.4 V design budget.
+     - low
+     - A shared 51 ohm collector drop for the Q1 pair, bypassed by 1 pF, which cq follows
+       only in part over the cycle.
+     - ``sfdr`` prints ``vce_max_v`` and the worst device at every corner.
+   * - 17
+     - With the followers back and collector resistors on the pair, the pair's Vce had to
+       span the hold step and both swings, about 1.2 V, which no input level fits at both
+       fast_hot and slow_hot.
+     - high
+     - The pair sits under a cascode whose base is about 0.85 V under vcc, so the cascode
+       takes the hold step and the pair stays near one V_BE.
+     - ``sfdr`` ``vce_max_v`` and SFDR at every corner.
+   * - 18
+     - A resistor between the pair's emitters with a source on each side puts each source's
+       noise current differentially at the input.
+     - high
+     - One shared tail under a T degeneration, so the tail's noise stays common mode.
+     - ``noise`` at every corner.
+   * - 19
+     - A 400 uV allocation does not fit 300 mW, because R_L alone gives about 240 uV at
+       slow_hot.
+     - medium
+     - Allocation at slow_hot: inbuf 230 uV, efdiff with R_L 220 uV, core 120 uV and outbuf
+       220 uV, 420 uV in all, with a design ceiling of 335 mW at tt.
+     - ``noise`` at every corner and ``power`` at tt.
+   * - 20
+     - A 0.2 V Q1 off margin admits 25 to 40 uA at 100 C, and the hold pull-down was sized
+       with the typical R_L.
+     - medium
+     - The margin rows ask for 0.35 V. I_T1 x R_L is 0.72 V typical and 0.65 V with the bcs
+       R_L, above 2a + 0.4 V = 0.62 V at a base amplitude of 110 mV.
+     - Rows ``q1_off_margin`` and ``q1_off_margin_trough`` at every corner.
+   * - 21
+     - A smaller R_L does not shorten the hold-to-track dip, because the dip is set by the
+       ratio of the R_L node's capacitance to C_H and by the hold step, and the gap between
+       two reads of one hold phase shows hold settling, not acquisition.
+     - medium
+     - A bench ``acq``, DC-coupled at the pins' own bias, puts a full-scale step at the pins in
+       the middle of a hold phase and prints ``acq_error_pct``. A project row holds it at 1 %
+       or less.
+     - Row ``acq`` at every corner, with the extracted core; ``tests/test_post.py`` on a
+       synthetic step in both signs, a step that never reaches the output, and a short record.
+   * - 22
+     - The sfdr record was read 21 ps after the core's crossing, on the steep part of the
+       settling, where resampling the same slow_cold record from 15 to 35 ps moved the SFDR
+       from 48.7 to 61.1 dB.
+     - medium
+     - One read delay for every bench, chosen by ``make read-delay`` as the latest delay of a
+       sweep that leaves 10 ps before the core's next track edge at every corner. ``sfdr``
+       prints the SFDR 10 ps either side.
+     - ``sfdr`` at every corner, with the extracted core; the read delay table in the Results
+       document.

@@ -139,19 +139,32 @@ def tap(cell, kind, length, height, x, y):
 
 
 # floorplan of the n half, with x growing away from the axis
-BUS_Y = 0.55            # gnd bus on Metal1, over the substrate tap
+BUS_Y = 0.55            # label point of the gnd bus
+BUS = (-2.1, 0.9)       # gnd bus, stacked Metal1 to Metal4
 GATE_Y = 12.34          # vbn bar on Metal1, over the tail gates
 TAIL_X = 12.0
 Q3_Y, Q1_Y = 17.0, 25.6
 INNER_X, OUTER_X = 24.0, 40.5
 CKN_Y, CKP_Y = 13.3, 14.0
-VCAS_Y = 24.46
-IN_Y, CROSS_A_Y, CROSS_B_Y, DRIVE_Y = 28.2, 28.95, 29.7, 30.45
-IN_END, DRIVE_END = 1.5, 3.0
-VCC_SPINE = 15.8
+VCAS_Y = 15.0
+VCC_SPINE, SPINE_WIDTH = 18.7, 4.4
 VCC_EDGE = 73.0
-RAIL_Y = 55.8
+RAIL_Y, RAIL_WIDTH = 55.3, 3.0
 S_Y = [52.5, 53.2, 53.9, 54.6]
+
+# shared collector node: one bar through both Q1 collectors, TopMetal1 over it out to XCQ
+CQ_BAR = (21.9, 24.58)
+CQ_LOW_TOP = 24.0       # Metal4 part of the bar, held clear of the input feeder
+VCC_BAR = (18.1, 19.45)
+RQ_Y = 19.5
+
+# drivers under XCQ's edge; each base is fed across the axis from the opposite Q1 base
+DRIVER_Y = 28.2
+QD_X, QK_X = 5.0, 14.0
+FEED_X = 21.4
+FEED_Y, CROSS_A_Y, CROSS_B_Y, DRIVE_Y = 25.2, 25.82, 26.46, 27.06
+IN_END, DRIVE_END = 1.5, 3.0
+DRIVE_RUN_Y = 30.1      # driver emitter out to the switches on Metal4
 
 PITCH = 3.3
 GRID_X, GRID_Y = 11.5, 32.0          # lower left of the dummy ring
@@ -168,14 +181,36 @@ SN_Y, SP_Y = 37.0, 44.0
 FAR_X = [x - 0.7 for x in SWITCH_X]  # far-plate collectors on Metal3
 DRV_X = 52.5
 
+# axis column: XCQ over the bias and the drivers, CCAS over the trim buffers
+XCQ_SIZE, XCQ_Y = 26.0, 5.5
+CCAS_SIZE, CCAS_Y = 20.0, 34.9
+VCAS_LANDING_Y = 33.65
+
+
+def stack(cell, x, y, low, high, columns, rows):
+    """Cut arrays from `low` up to `high` without pads, for plates drawn apart."""
+    for level in range(METALS.index(low), METALS.index(high)):
+        cut_array(cell, CUTS[level], x, y, columns, rows)
+
+
+def strap_vias(cell, strip, y, rows=1, step=0.48):
+    """A row (or rows) of Via1 along a collector strip."""
+    for index in range(int((strip.width() - 0.4) / step)):
+        cut_array(cell, "v1", strip.left + 0.3 + step * index, y, 1, rows)
+
 
 def draw_tail(cell):
     tail = mos(cell, "nmosHV", 600, 0.5, 60, TAIL_X, 2.0)
     keep = mos(cell, "nmosHV", 5, 0.5, 1, 66.6, 7.0)
     box(cell, "tgo", 0, 1.4, 68.4, 12.6)
     tap(cell, "ptap1", 67.0, 0.6, 1.0, BUS_Y - 0.3)
-    hline(cell, "m1", 0, 68.3, BUS_Y, 0.7)
     hline(cell, "m1", 0, 68.0, GATE_Y, 0.26)
+
+    # gnd bus on four levels; both tails and the drivers' pull-downs return through it
+    for metal in ("m1", "m2", "m3", "m4"):
+        box(cell, metal, 0, BUS[0], 68.3, BUS[1])
+    for step in range(22):
+        stack(cell, 1.5 + 3.0 * step, (BUS[0] + BUS[1]) / 2, "m1", "m4", 2, 5)
 
     # sources down to the bus, drains up to two Metal2 straps
     for index, stripe in enumerate(tail["stripes"]):
@@ -185,7 +220,7 @@ def draw_tail(cell):
             for y in (4.8, 8.8):
                 stripe_via(cell, stripe, y)
     for y in (4.8, 8.8):
-        hline(cell, "m2", tail["stripes"][1].left - 0.1, tail["stripes"][-2].right + 0.1, y, 0.6)
+        hline(cell, "m2", tail["stripes"][1].left - 0.1, tail["stripes"][-2].right + 0.1, y, 1.2)
     stripe_to(cell, keep["stripes"][0], BUS_Y)
     return keep["stripes"][1]
 
@@ -196,33 +231,33 @@ def draw_followers(cell, keep_drain):
     q1 = npn(cell, 6, INNER_X, Q1_Y, flip=True)
     q7 = npn(cell, 6, OUTER_X, Q1_Y)
 
-    # tail up to the steering emitters
+    # tail up to the steering emitters, 1 um columns
     for device in (q3, q5):
         emitter = device["e"]
         for step in range(5):
-            x = emitter.left + 0.6 + 2.6 * step
-            vline(cell, "m3", x, 4.5, emitter.top, 0.5)
+            x = emitter.left + 0.55 + 2.5 * step
+            vline(cell, "m3", x, 4.0, emitter.top, 1.0)
             for y in (4.8, 8.8):
-                cut_array(cell, "v2", x, y, 1, 1)
-            cut_array(cell, "v2", x, emitter.center().y, 1, 3)
+                cut_array(cell, "v2", x, y, 2, 2)
+            cut_array(cell, "v2", x, emitter.center().y, 2, 3)
 
-    # collector straps on Metal2
-    for device in (q3, q5, q1, q7):
+    # steering collectors: two Via1 rows, Metal2 plates grown away from the devices
+    for device in (q3, q5):
         strip = device["c"]
-        box(cell, "m2", strip.left, strip.bottom, strip.right, strip.top)
-        for step in range(int((strip.width() - 0.4) / 0.48)):
-            cut_array(cell, "v1", strip.left + 0.3 + 0.48 * step, strip.center().y, 1, 1)
+        box(cell, "m1", strip.left, strip.bottom, strip.right, 19.0)
+        box(cell, "m2", strip.left, strip.bottom, strip.right, 20.4)
+        strap_vias(cell, strip, 18.48, rows=2)
 
     # steering collectors up to the emitters above; one hold riser goes on to the grid
     for lower, upper in ((q3, q1), (q5, q7)):
         for step in range(4):
             x = lower["e"].left + 1.9 + 2.6 * step
             top_y = 31.8 if (lower is q3 and step == 2) else upper["e"].top
-            vline(cell, "m3", x, lower["c"].bottom, top_y, 0.5)
-            cut_array(cell, "v2", x, lower["c"].center().y, 1, 1)
-            cut_array(cell, "v2", x, upper["e"].center().y, 1, 3)
+            vline(cell, "m3", x, lower["c"].bottom, top_y, 1.0)
+            cut_array(cell, "v2", x, 19.2, 2, 3)
+            cut_array(cell, "v2", x, upper["e"].center().y, 2, 3)
     hold_x = q3["e"].left + 1.9 + 2.6 * 2
-    via(cell, hold_x, 31.5, "m3", "m4")
+    via(cell, hold_x, 31.5, "m3", "m4", 2, 1)
 
     # clock bases
     for device, line_y in ((q3, CKP_Y), (q5, CKN_Y)):
@@ -246,29 +281,74 @@ def draw_followers(cell, keep_drain):
     vline(cell, "m2", drain_x, 10.8, 14.7, 0.4)
     hline(cell, "m2", 51.3, drain_x + 0.2, 14.5, 0.4)
 
-    # cascode bias into the cascode base
+    # cascode bias: Metal4 line under the steering pairs, up on Metal3 into the cascode base
     base = q7["b"]
     box(cell, "m1", base.right - 0.1, base.bottom, 52.9, base.top)
-    via(cell, 52.6, VCAS_Y, "m1", "m4")
+    via(cell, 52.6, base.center().y, "m1", "m3")
+    vline(cell, "m3", 52.6, VCAS_Y, base.center().y, 0.4)
+    via(cell, 52.6, VCAS_Y, "m3", "m4")
     hline(cell, "m4", 0, 52.8, VCAS_Y, 0.4)
 
-    # input: follower base and cascode collector, then toward the axis
-    box(cell, "m1", q1["b"].right - 0.1, q1["b"].bottom, q7["c"].left + 0.1, q1["b"].top)
-    box(cell, "m2", q1["b"].right + 0.1, 26.65, q7["c"].left + 0.1, q7["c"].top)
-    in_x = (q1["b"].right + q7["c"].left) / 2
-    cut_array(cell, "v1", in_x, q1["b"].center().y, 1, 1)
-    box(cell, "m2", in_x - 0.2, 26.55, in_x + 0.2, 27.06)
-    via(cell, in_x, 26.86, "m2", "m3")
-    vline(cell, "m3", in_x, 26.86, IN_Y, 0.4)
-    via(cell, in_x, IN_Y, "m3", "m4")
-    hline(cell, "m4", IN_END, in_x + 0.2, IN_Y, 0.4)
-    via(cell, IN_END, IN_Y, "m3", "m4")
+    # input node: follower base, cascode collector and the port landing, sized for Q7's 6 mA
+    strip = q7["c"]
+    box(cell, "m1", q1["b"].right - 0.1, q1["b"].bottom, strip.left + 0.1, q1["b"].top)
+    box(cell, "m1", strip.left, strip.bottom, strip.right, 27.6)
+    strap_vias(cell, strip, strip.center().y + 0.24, rows=2)
+    in_x = (q1["b"].right + strip.left) / 2
+    for metal in ("m2", "m3"):
+        box(cell, metal, q1["b"].right + 0.075, strip.bottom, strip.right, 28.4)
+    for step in range(16):
+        cut_array(cell, "v2", in_x - 1.6 + step, 27.5, 1, 2)
+    box(cell, "m4", in_x - 2.3, 26.8, in_x + 2.3, 28.4)
+    cut_array(cell, "v3", in_x, 27.6, 7, 2)
 
-    # follower collector to the vcc spine
+    # feeder from the follower base toward the axis
+    box(cell, "m1", FEED_X - 0.2, q1["b"].bottom, q1["b"].left + 0.1, q1["b"].top)
+    via(cell, FEED_X, q1["b"].center().y, "m1", "m4")
+    vline(cell, "m4", FEED_X, FEED_Y, q1["b"].center().y, 0.4)
+    hline(cell, "m4", IN_END - 0.2, FEED_X + 0.2, FEED_Y, 0.4)
+    via(cell, IN_END, FEED_Y, "m3", "m4")
+
+    # shared collector: Q1 collector on two Via1 rows into the cq bar
     strip = q1["c"]
-    box(cell, "m2", VCC_SPINE - 0.3, strip.bottom, strip.left + 0.1, strip.top)
-    via(cell, VCC_SPINE, strip.center().y, "m2", "m3")
-    return hold_x
+    box(cell, "m1", strip.left, 23.6, strip.right, strip.top)
+    strap_vias(cell, strip, 24.12, rows=2)
+    risers = [q3["e"].left + 1.9 + 2.6 * step for step in range(4)]
+    gaps = [risers[0] - 1.375] + [x + 1.3 for x in risers[:3]]
+    right = strip.right + 0.1
+    box(cell, "m2", 0, CQ_BAR[0], right, CQ_BAR[1])
+    box(cell, "m4", 0, CQ_BAR[0], 23.0, CQ_LOW_TOP)
+    box(cell, "m4", 23.0, CQ_BAR[0], right, CQ_BAR[1])
+    box(cell, "m5", 23.0, CQ_BAR[0], right, CQ_BAR[1])
+    for x in gaps:
+        box(cell, "m3", x - 0.4, 22.3, x + 0.4, 23.6)
+        stack(cell, x, 22.95, "m2", "m4", 2, 3)
+    for x in (3.0, 10.0):
+        box(cell, "m3", x - 0.4, 22.3, x + 0.4, 23.6)
+        stack(cell, x, 22.95, "m2", "m4", 2, 3)
+    cut_array(cell, "v4", (23.0 + right) / 2, 23.24, 20, 3)
+    cut_array(cell, "tv1", (23.0 + right) / 2, 23.24, 12, 2)
+
+    # the same bar beside XCQ, up to its top plate
+    x = 15.3
+    box(cell, "m3", x - 0.4, 22.3, x + 0.4, 23.6)
+    box(cell, "m5", x - 0.73, 22.22, x + 0.73, 23.68)
+    stack(cell, x, 22.95, "m2", "m4", 2, 3)
+    cut_array(cell, "v4", x, 22.95, 2, 3)
+    cut_array(cell, "tv1", x, 22.95, 2, 2)
+    box(cell, "tm1", 12.0, CQ_BAR[0], right + 0.2, 24.9)
+    return hold_x, in_x
+
+
+def draw_supply(cell):
+    """vcc spine from the rail down to RQ's feed bar; RQ itself sits on the axis."""
+    vline(cell, "m3", VCC_SPINE, 14.4, RAIL_Y + RAIL_WIDTH / 2 - 0.2, SPINE_WIDTH)
+    cut_array(cell, "v3", VCC_SPINE, RAIL_Y, 8, 5)
+    for metal in ("m2", "m4"):
+        box(cell, metal, 0, VCC_BAR[0], VCC_SPINE + 2.0, VCC_BAR[1])
+    stack(cell, VCC_SPINE - 0.5, sum(VCC_BAR) / 2, "m2", "m4", 6, 2)
+    box(cell, "m3", 9.6, VCC_BAR[0], 10.4, VCC_BAR[1])
+    stack(cell, 10.0, sum(VCC_BAR) / 2, "m2", "m4", 1, 2)
 
 
 def unit(cell, x, y, size=UNIT):
@@ -340,47 +420,130 @@ def draw_grid(cell, hold_x):
 
 
 def draw_drivers(cell):
-    qk = npn(cell, 2, 58.0, 22.5)
-    qd = npn(cell, 2, 58.0, 31.0)
+    qd = npn(cell, 2, QD_X, DRIVER_Y)
+    qk = npn(cell, 2, QK_X, DRIVER_Y, flip=True)
 
-    # driver base from the opposite side's input
+    # driver base from the crossing link
     base = qd["b"]
-    box(cell, "m1", 55.0, base.bottom, base.left + 0.1, base.top)
-    box(cell, "m1", 55.05, base.bottom, 55.55, 30.45)
-    via(cell, 55.3, 30.2, "m1", "m4")
-    hline(cell, "m4", DRIVE_END, 55.5, DRIVE_Y, 0.4)
-    via(cell, DRIVE_END, DRIVE_Y, "m3", "m4")
+    via(cell, DRIVE_END, DRIVE_Y, "m1", "m3")
+    box(cell, "m1", DRIVE_END, base.bottom, base.left + 0.1, base.top)
 
-    # driver collector to the keeper's emitter
-    x = 57.6
-    cut_array(cell, "v1", x, qd["c"].center().y, 1, 1)
-    via(cell, x, qd["c"].center().y, "m2", "m3")
-    vline(cell, "m3", x, qk["e"].center().y - 0.6, qd["c"].center().y, 0.4)
-    cut_array(cell, "v2", x, qk["e"].center().y, 1, 3)
+    # driver emitter: down to RD on Metal3, out to the switches on Metal4
+    emitter = qd["e"]
+    box(cell, "m3", emitter.left + 0.1, emitter.bottom + 0.15, emitter.right - 0.1, emitter.top - 0.15)
+    cut_array(cell, "v2", emitter.center().x, emitter.center().y, 4, 2)
+    cut_array(cell, "v3", emitter.left + 1.2, emitter.center().y, 2, 2)
+    box(cell, "m4", emitter.left + 0.2, emitter.bottom + 0.15, emitter.left + 2.2, DRIVE_RUN_Y + 0.4)
+    hline(cell, "m4", emitter.left + 0.2, DRV_X + 0.3, DRIVE_RUN_Y, 0.8)
+    via(cell, DRV_X, DRIVE_RUN_Y, "m3", "m4")
+    vline(cell, "m3", DRV_X, DRIVE_RUN_Y, 36.25, 0.4)
+    drive_x = emitter.right - 0.6
+    vline(cell, "m3", drive_x, 16.5, emitter.top - 0.15, 1.0)
 
-    # driver emitter up to the switch sources and down to RD
-    x = 60.2
-    cut_array(cell, "v2", x, qd["e"].center().y, 1, 3)
-    vline(cell, "m3", x, qd["e"].center().y - 0.6, 36.25, 0.4)
-    via(cell, x, 36.25, "m1", "m3")
-    box(cell, "m2", qd["e"].right - 0.2, 30.0, 66.9, 30.6)
-    pull, pull_trans = place(cell, "rppd", {"w": "1u", "l": "3.4u"}, 66.0, 30.4)
+    # RD across the drive line and the XCQ bottom plate
+    pull, pull_trans = place(cell, "rppd", {"w": "1u", "l": "3.4u"}, 11.0, 16.0, 90)
     heads = boxes(pull, pull_trans, "m1")
-    cut_array(cell, "v1", heads[0].center().x, 30.12, 1, 1)
-    box(cell, "m1", heads[1].left + 0.1, heads[1].bottom, heads[1].right - 0.1, 35.4)
+    box(cell, "m1", heads[0].left - 1.27, 15.9, heads[0].right, 17.1)
+    box(cell, "m2", heads[0].left - 1.27, 15.9, heads[0].right, 17.1)
+    stack(cell, heads[0].left - 0.55, 16.5, "m1", "m3", 3, 2)
+    box(cell, "m3", heads[0].left - 1.27, 15.9, drive_x + 0.5, 17.1)
+    box(cell, "m1", heads[1].left, 15.9, heads[1].right + 1.27, 17.1)
+    ground_x = heads[1].right + 0.55
+    for metal in ("m2", "m3", "m4"):
+        box(cell, metal, heads[1].left, 15.9, heads[1].right + 1.27, 17.1)
+    box(cell, "m5", heads[1].left, 15.9, heads[1].right + 1.27, 17.1)
+    stack(cell, ground_x, 16.5, "m1", "m5", 3, 2)
 
-    # keeper: collector on vcc, base fed from vcc through RK
+    # driver collector to the keeper's emitter on Metal2 and Metal3
+    strip = qd["c"]
+    box(cell, "m1", strip.left, strip.bottom, strip.right, 30.1)
+    strap_vias(cell, strip, 29.68, rows=2)
+    link_x = 8.4
+    for metal in ("m2", "m3"):
+        box(cell, metal, strip.left - 0.1, strip.bottom, link_x + 1.5, 30.1)
+    for step in range(5):
+        cut_array(cell, "v2", strip.left + 0.5 + 1.1 * step, 29.66, 1, 2)
+    box(cell, "m2", link_x, qk["e"].bottom, link_x + 1.5, 30.1)
+    box(cell, "m2", link_x, qk["e"].bottom, qk["e"].left + 0.2, qk["e"].top)
+
+    # keeper collector to the spine
     strip = qk["c"]
-    box(cell, "m2", strip.left, strip.bottom, VCC_EDGE + 0.2, strip.top)
-    for step in range(7):
-        cut_array(cell, "v1", strip.left + 0.3 + 0.48 * step, strip.center().y, 1, 1)
-    via(cell, VCC_EDGE, strip.center().y, "m2", "m3")
-    feed, feed_trans = place(cell, "rppd", {"w": "2u", "l": "0.6u"}, 64.5, 20.6)
+    box(cell, "m1", strip.left, 26.3, strip.right, strip.top)
+    strap_vias(cell, strip, 26.72, rows=2)
+    for metal in ("m2", "m3"):
+        box(cell, metal, strip.left - 0.1, 26.3, VCC_SPINE, strip.top)
+    for step in range(4):
+        cut_array(cell, "v2", strip.left + 0.5 + 1.0 * step, 26.74, 1, 2)
+
+    # keeper base fed from vcc through RK, above the pair
+    feed, feed_trans = place(cell, "rppd", {"w": "2u", "l": "0.6u"}, 14.6, 32.5)
     heads = boxes(feed, feed_trans, "m1")
-    base = qk["b"]
-    box(cell, "m1", base.right - 0.1, base.bottom, heads[1].left + 0.2, base.top)
-    box(cell, "m1", heads[0].right - 0.2, heads[0].bottom, VCC_EDGE + 0.2, heads[0].top)
-    via(cell, VCC_EDGE, heads[0].center().y, "m1", "m3")
+    box(cell, "m1", 14.7, qk["b"].bottom + 0.05, 15.2, heads[0].top)
+    box(cell, "m1", heads[1].left + 0.1, heads[1].bottom, 17.3, heads[1].top)
+    via(cell, 17.1, heads[1].center().y, "m1", "m3")
+
+
+def draw_half(cell):
+    keep_drain = draw_tail(cell)
+    hold_x, in_x = draw_followers(cell, keep_drain)
+    draw_supply(cell)
+    draw_grid(cell, hold_x)
+    draw_drivers(cell)
+    draw_switches(cell)
+
+    # trim buffer gnd onto the dummy ring
+    hline(cell, "m2", 9.4, GRID_X + PITCH / 2 + 0.2, 38.75, 0.4)
+    via(cell, GRID_X + PITCH / 2, 38.75, "m2", "m5")
+
+    # CCAS and XCQ bottom plates to the ring, and the center gnd column
+    box(cell, "m5", 10.4, GRID_Y + 1.0, GRID_X + 1.0, GRID_Y + 5.0)
+    box(cell, "m5", 12.0, 31.9, 13.5, 32.7)
+    vline(cell, "m3", 3.0, BUS_Y, 17.4, 1.5)
+    box(cell, "m4", 2.4, 16.6, 3.6, 17.4)
+    stack(cell, 3.0, 17.0, "m3", "m5", 2, 2)
+    return in_x
+
+
+def draw_bias(cell):
+    """Cascode bias on the axis: MCAS under the vbn bar, RCAS across the axis, CCAS over the trim buffers."""
+    mirror = mos(cell, "nmosHV", 20, 0.5, 2, -1.03, 2.0)
+    for stripe in mirror["stripes"][::2]:
+        stripe_to(cell, stripe, BUS_Y)
+    drain = mirror["stripes"][1]
+    stripe_via(cell, drain, 10.0)
+    via(cell, 0, 10.0, "m2", "m3")
+    vline(cell, "m3", 0, 10.0, VCAS_LANDING_Y, 0.4)
+    via(cell, 0, VCAS_Y, "m3", "m4")
+
+    resistor, trans = place(cell, "rppd", {"w": "1u", "l": "14u"}, 7.0, 14.3, 90)
+    heads = boxes(resistor, trans, "m1")
+    supply_x = -VCC_SPINE + 1.2
+    for head, target in ((heads[-1], 0.0), (heads[0], supply_x)):
+        x = head.center().x
+        cut_array(cell, "v1", x, 14.8, 1, 1)
+        hline(cell, "m2", min(x, target) - 0.2, max(x, target) + 0.2, 14.8, 0.4)
+    via(cell, 0, 14.8, "m2", "m3")
+    via(cell, supply_x, 14.8, "m2", "m3")
+
+    # CCAS: its top plate reaches a TopVia1 landing between the two capacitors
+    place(cell, "cmim", {"w": f"{CCAS_SIZE}u", "l": f"{CCAS_SIZE}u"}, -CCAS_SIZE / 2, CCAS_Y)
+    box(cell, "tm1", -0.82, VCAS_LANDING_Y - 0.82, 0.82, CCAS_Y + 1.0)
+    via(cell, 0, VCAS_LANDING_Y, "m3", "tm1")
+
+
+def draw_collector_drop(cell):
+    """XCQ on the axis, RQ under it between the vcc bar and the cq bar."""
+    place(cell, "cmim", {"w": f"{XCQ_SIZE}u", "l": f"{XCQ_SIZE}u"}, -XCQ_SIZE / 2, XCQ_Y)
+
+    drop, trans = place(cell, "rppd", {"w": "10u", "l": "1.7u"}, -5.0, RQ_Y)
+    supply, collector = sorted(boxes(drop, trans, "m1"), key=lambda b: b.bottom)
+    box(cell, "m1", supply.left, 18.3, supply.right, supply.top)
+    box(cell, "m1", collector.left, collector.bottom, collector.right, 22.35)
+    box(cell, "m2", -5.2, 21.3, 5.2, CQ_BAR[0] + 0.1)
+    for step in range(20):
+        x = supply.left + 0.3 + 0.48 * step
+        cut_array(cell, "v1", x, 18.84, 1, 2)
+        cut_array(cell, "v1", x, 21.86, 1, 2)
 
 
 def draw_switches(cell):
@@ -427,57 +590,9 @@ def draw_switches(cell):
         via(cell, gate_x, S_Y[bit], "m2", "m3")
         hline(cell, "m2", 0, gate_x + 0.2, S_Y[bit], 0.4)
 
-    vline(cell, "m3", VCC_EDGE, 20.3, RAIL_Y, 0.4)
+    vline(cell, "m3", VCC_EDGE, 48.6, RAIL_Y, 0.4)
     via(cell, VCC_EDGE, RAIL_Y, "m3", "m4")
-    hline(cell, "m4", 0, VCC_EDGE + 0.2, RAIL_Y, 1.0)
-    vline(cell, "m3", VCC_SPINE, 14.6, RAIL_Y, 0.6)
-    via(cell, VCC_SPINE, RAIL_Y, "m3", "m4")
-
-
-def draw_half(cell):
-    keep_drain = draw_tail(cell)
-    hold_x = draw_followers(cell, keep_drain)
-    draw_grid(cell, hold_x)
-    draw_drivers(cell)
-    draw_switches(cell)
-
-    # trim buffer gnd onto the dummy ring
-    hline(cell, "m2", 9.4, GRID_X + PITCH / 2 + 0.2, 38.75, 0.4)
-    via(cell, GRID_X + PITCH / 2, 38.75, "m2", "m5")
-
-    # CCAS plate to the ring, and the center gnd column
-    box(cell, "m5", 10.4, GRID_Y + 1.0, GRID_X + 1.0, GRID_Y + 5.0)
-    via(cell, 5.0, BUS_Y, "m1", "m3")
-    vline(cell, "m3", 5.0, BUS_Y, 17.0, 0.4)
-    via(cell, 5.0, 17.0, "m3", "m5")
-
-
-def draw_bias(cell):
-    """Cascode bias on the axis: MCAS under the vbn bar, RCAS across the axis, CCAS above."""
-    mirror = mos(cell, "nmosHV", 20, 0.5, 2, -1.03, 2.0)
-    for stripe in mirror["stripes"][::2]:
-        stripe_to(cell, stripe, BUS_Y)
-    drain = mirror["stripes"][1]
-    stripe_via(cell, drain, 10.0)
-    via(cell, 0, 10.0, "m2", "m3")
-    vline(cell, "m3", 0, 10.0, VCAS_Y, 0.4)
-    via(cell, 0, VCAS_Y, "m3", "m4")
-
-    resistor, trans = place(cell, "rppd", {"w": "1u", "l": "14u"}, 7.0, 14.3, 90)
-    heads = boxes(resistor, trans, "m1")
-    for head, target in ((heads[-1], 0.0), (heads[0], -VCC_SPINE)):
-        x = head.center().x
-        cut_array(cell, "v1", x, 14.8, 1, 1)
-        hline(cell, "m2", min(x, target) - 0.2, max(x, target) + 0.2, 14.8, 0.4)
-    via(cell, 0, 14.8, "m2", "m3")
-    via(cell, -VCC_SPINE, 14.8, "m2", "m3")
-
-    # 20 um cap; its top plate reaches a TopVia1 landing below the MIM
-    place(cell, "cmim", {"w": "20u", "l": "20u"}, -10.0, 17.0)
-    box(cell, "tm1", -10.1, 14.95, 10.1, 37.1)
-    box(cell, "m5", -0.5, 15.2, 0.5, 16.0)
-    cut_array(cell, "tv1", 0, 15.6, 1, 1)
-    via(cell, 0, 15.6, "m3", "m5")
+    hline(cell, "m4", 0, VCC_EDGE + 0.2, RAIL_Y, RAIL_WIDTH)
 
 
 def inverter(cell, x):
@@ -533,7 +648,7 @@ def draw_crossing(cell):
     """Each driver base follows the opposite input; both links use Metal3 jogs and Metal4 runs."""
     for side, run_y in ((-1, CROSS_A_Y), (1, CROSS_B_Y)):
         start, end = side * IN_END, -side * DRIVE_END
-        vline(cell, "m3", start, IN_Y, run_y, 0.4)
+        vline(cell, "m3", start, FEED_Y, run_y, 0.4)
         via(cell, start, run_y, "m3", "m4")
         hline(cell, "m4", min(start, end) - 0.2, max(start, end) + 0.2, run_y, 0.4)
         via(cell, end, run_y, "m3", "m4")
@@ -542,16 +657,17 @@ def draw_crossing(cell):
 
 def main():
     # one half drawn once and placed twice, mirrored about x = 0 for the p side
-    draw_half(half)
+    in_x = draw_half(half)
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.R0, 0, 0)))
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, 0, 0)))
     draw_bias(top)
+    draw_collector_drop(top)
     draw_trim(top)
     draw_crossing(top)
 
-    # ports
+    # ports; each input is labelled on its landing beside Q7, where the stage ahead delivers Q7's current
     for text, metal, x, y in (
-        ("inp", "m4", -10.0, IN_Y), ("inn", "m4", 10.0, IN_Y),
+        ("inp", "m4", -in_x, 27.6), ("inn", "m4", in_x, 27.6),
         ("holdp", "m4", -30.175, 33.0), ("holdn", "m4", 30.175, 33.0),
         ("ckp", "m4", 0, CKP_Y), ("ckn", "m4", 0, CKN_Y),
         ("vbn", "m1", 8.0, GATE_Y), ("vcc", "m4", 0, RAIL_Y), ("gnd", "m1", 0, BUS_Y),

@@ -292,11 +292,11 @@ def draw_followers(cell, keep_drain):
     # input node: follower base, cascode collector and the port landing, sized for Q7's 6 mA
     strip = q7["c"]
     box(cell, "m1", q1["b"].right - 0.1, q1["b"].bottom, strip.left + 0.1, q1["b"].top)
-    box(cell, "m1", strip.left, strip.bottom, strip.right, 27.6)
-    strap_vias(cell, strip, strip.center().y + 0.24, rows=2)
+    box(cell, "m1", strip.left, strip.bottom, strip.right, 27.8)
+    strap_vias(cell, strip, 27.32, rows=2)
     in_x = (q1["b"].right + strip.left) / 2
     for metal in ("m2", "m3"):
-        box(cell, metal, q1["b"].right + 0.075, strip.bottom, strip.right, 28.4)
+        box(cell, metal, q1["b"].right + 0.075, 26.9, strip.right, 28.4)
     for step in range(16):
         cut_array(cell, "v2", in_x - 1.6 + step, 27.5, 1, 2)
     box(cell, "m4", in_x - 2.3, 26.8, in_x + 2.3, 28.4)
@@ -310,24 +310,25 @@ def draw_followers(cell, keep_drain):
     via(cell, IN_END, FEED_Y, "m3", "m4")
 
     # shared collector: Q1 collector on two Via1 rows into the cq bar
+    # Between the hold risers the bar goes up to TopMetal1 in pads only, which keeps cq plates off the risers.
     strip = q1["c"]
     box(cell, "m1", strip.left, 23.6, strip.right, strip.top)
     strap_vias(cell, strip, 24.12, rows=2)
     risers = [q3["e"].left + 1.9 + 2.6 * step for step in range(4)]
     gaps = [risers[0] - 1.375] + [x + 1.3 for x in risers[:3]]
     right = strip.right + 0.1
-    box(cell, "m2", 0, CQ_BAR[0], right, CQ_BAR[1])
-    box(cell, "m4", 0, CQ_BAR[0], 23.0, CQ_LOW_TOP)
-    box(cell, "m4", 23.0, CQ_BAR[0], right, CQ_BAR[1])
-    box(cell, "m5", 23.0, CQ_BAR[0], right, CQ_BAR[1])
+    box(cell, "m2", 0, CQ_BAR[0], 23.25, CQ_BAR[1])
+    box(cell, "m2", 23.0, 23.6, right, CQ_BAR[1])
+    box(cell, "m4", 0, CQ_BAR[0], 23.25, CQ_LOW_TOP)
     for x in gaps:
-        box(cell, "m3", x - 0.4, 22.3, x + 0.4, 23.6)
-        stack(cell, x, 22.95, "m2", "m4", 2, 3)
+        for metal in ("m2", "m3", "m4"):
+            box(cell, metal, x - 0.4, 22.3, x + 0.4, 24.58 if metal == "m2" else 23.6)
+        box(cell, "m5", x - 0.73, 22.22, x + 0.73, 23.68)
+        stack(cell, x, 22.95, "m2", "m5", 2, 3)
+        cut_array(cell, "tv1", x, 22.95, 2, 2)
     for x in (3.0, 10.0):
         box(cell, "m3", x - 0.4, 22.3, x + 0.4, 23.6)
         stack(cell, x, 22.95, "m2", "m4", 2, 3)
-    cut_array(cell, "v4", (23.0 + right) / 2, 23.24, 20, 3)
-    cut_array(cell, "tv1", (23.0 + right) / 2, 23.24, 12, 2)
 
     # the same bar beside XCQ, up to its top plate
     x = 15.3
@@ -336,7 +337,7 @@ def draw_followers(cell, keep_drain):
     stack(cell, x, 22.95, "m2", "m4", 2, 3)
     cut_array(cell, "v4", x, 22.95, 2, 3)
     cut_array(cell, "tv1", x, 22.95, 2, 2)
-    box(cell, "tm1", 12.0, CQ_BAR[0], right + 0.2, 24.9)
+    box(cell, "tm1", 12.0, CQ_BAR[0], right + 0.2, 24.0)
     return hold_x, in_x
 
 

@@ -155,7 +155,7 @@ S_Y = [52.5, 53.2, 53.9, 54.6]
 # shared collector node: one bar through both Q1 collectors, TopMetal1 over it out to XCQ
 CQ_BAR = (21.9, 24.58)
 CQ_LOW_TOP = 24.0       # Metal4 part of the bar, held clear of the input feeder
-VCC_BAR = (18.1, 19.45)
+VCC_BAR = (17.65, 19.45)
 RQ_Y = 19.5
 
 # drivers under XCQ's edge; each base is fed across the axis from the opposite Q1 base
@@ -296,7 +296,7 @@ def draw_followers(cell, keep_drain):
     strap_vias(cell, strip, 27.32, rows=2)
     in_x = (q1["b"].right + strip.left) / 2
     for metal in ("m2", "m3"):
-        box(cell, metal, q1["b"].right + 0.075, 26.9, strip.right, 28.4)
+        box(cell, metal, q1["b"].right + 0.075, 26.9, strip.right, 28.8)
     for step in range(16):
         cut_array(cell, "v2", in_x - 1.6 + step, 27.5, 1, 2)
     box(cell, "m4", in_x - 2.3, 26.8, in_x + 2.3, 28.4)
@@ -439,7 +439,7 @@ def draw_drivers(cell):
     via(cell, DRV_X, DRIVE_RUN_Y, "m3", "m4")
     vline(cell, "m3", DRV_X, DRIVE_RUN_Y, 36.25, 0.4)
     drive_x = emitter.right - 0.6
-    vline(cell, "m3", drive_x, 16.5, emitter.top - 0.15, 1.0)
+    vline(cell, "m3", drive_x, 16.5, emitter.top - 0.15, 1.5)
 
     # RD across the drive line and the XCQ bottom plate
     pull, pull_trans = place(cell, "rppd", {"w": "1u", "l": "3.4u"}, 11.0, 16.0, 90)
@@ -500,8 +500,8 @@ def draw_half(cell):
     box(cell, "m5", 10.4, GRID_Y + 1.0, GRID_X + 1.0, GRID_Y + 5.0)
     box(cell, "m5", 12.0, 31.9, 13.5, 32.7)
     vline(cell, "m3", 3.0, BUS_Y, 17.4, 1.5)
-    box(cell, "m4", 2.4, 16.6, 3.6, 17.4)
-    stack(cell, 3.0, 17.0, "m3", "m5", 2, 2)
+    box(cell, "m4", 2.25, 15.85, 3.75, 17.35)
+    stack(cell, 3.0, 16.6, "m3", "m5", 3, 3)
     return in_x
 
 

@@ -344,6 +344,7 @@ def draw_followers(cell, keep_drain):
 def draw_supply(cell):
     """vcc spine from the rail down to RQ's feed bar; RQ itself sits on the axis."""
     vline(cell, "m3", VCC_SPINE, 14.4, RAIL_Y + RAIL_WIDTH / 2 - 0.2, SPINE_WIDTH)
+    box(cell, "m4", 0, 51.8, VCC_SPINE + SPINE_WIDTH / 2, RAIL_Y + RAIL_WIDTH / 2)
     cut_array(cell, "v3", VCC_SPINE, RAIL_Y, 8, 5)
     for metal in ("m2", "m4"):
         box(cell, metal, 0, VCC_BAR[0], VCC_SPINE + 2.0, VCC_BAR[1])

@@ -4,8 +4,8 @@
 
 * loads and feedback
 * 122 ohm, 0.9 V drop at 7.4 mA puts the output at vcc - 0.9 V
-XRCP vcc outp gnd rppd w=10u l=4.45u
-XRCN vcc outn gnd rppd w=10u l=4.45u
+XRCP vcc outp gnd rppd w=10u l=2.25u
+XRCN vcc outn gnd rppd w=10u l=2.25u
 * 263 ohm with XRXP/N gives 50 ohm differential Zin at a gain of 1.5
 XRFP outp inp gnd rppd w=4u l=3.79u
 XRFN outn inn gnd rppd w=4u l=3.79u
@@ -15,8 +15,8 @@ XRFN outn inn gnd rppd w=4u l=3.79u
 XQP outp inp ep gnd npn13G2 Nx=8
 XQN outn inn en gnd npn13G2 Nx=8
 * 37 ohm degeneration for HD3 below -60 dBc at full scale
-XREP ep tail gnd rppd w=16u l=2.02u
-XREN en tail gnd rppd w=16u l=2.02u
+XREP ep tail gnd rppd w=16u l=1.15u
+XREN en tail gnd rppd w=16u l=1.15u
 
 * tail
 * The tail is half resistor and half mirror. The resistive half keeps the
@@ -44,7 +44,7 @@ XMX cm vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10
 * base pull-down
 * About 1 mA per pin keeps each base 0.1 V below its collector, so the
 * collector-base junction stays reverse biased at full swing (HD3 at fast_hot).
-XRDP inp gnd gnd rppd w=1u l=8.53u
-XRDN inn gnd gnd rppd w=1u l=8.53u
+XRDP inp gnd gnd rppd w=1u l=7.5u
+XRDN inn gnd gnd rppd w=1u l=7.5u
 
 .ends ronhold_inbuf

@@ -3,26 +3,27 @@
 .subckt ronhold_inbuf inp inn outp outn vbn vcc gnd
 
 * loads and feedback
-* 122 ohm, 0.9 V drop at 7.4 mA puts the output at vcc - 0.9 V
-XRCP vcc outp gnd rppd w=10u l=2.25u
+* The output sits at vcc - 0.57 V (0.555 to 0.596 V over the corners), high enough for the
+* follower, pair and T of efdiff to leave their tail 0.43 V at slow_cold.
+XRCP vcc outp gnd rppd w=10u l=2.25u   $ 65 ohm, 8.8 mA with the feedback current
 XRCN vcc outn gnd rppd w=10u l=2.25u
-* 263 ohm with XRXP/N gives 50 ohm differential Zin at a gain of 1.5
+* 263 ohm with XRXP/N gives 50 ohm per side at a gain near 1.5
 XRFP outp inp gnd rppd w=4u l=3.79u
 XRFN outn inn gnd rppd w=4u l=3.79u
 
 * input pair
-* 7 mA, 0.9 mA per Nx; lowest input noise from a 50 ohm source of Nx 3 to 8
+* 7.7 mA, under 1 mA per Nx; lowest input noise from a 50 ohm source of Nx 3 to 8
 XQP outp inp ep gnd npn13G2 Nx=8
 XQN outn inn en gnd npn13G2 Nx=8
-* 37 ohm degeneration for HD3 below -60 dBc at full scale
-XREP ep tail gnd rppd w=16u l=1.15u
-XREN en tail gnd rppd w=16u l=1.15u
+* With only 0.57 V across the load, 22 ohm gives the gain of 1.5 at HD3 near -59 dBc.
+XREP ep tail gnd rppd w=16u l=1.1u
+XREN en tail gnd rppd w=16u l=1.1u
 
 * tail
 * The tail is half resistor and half mirror. The resistive half keeps the
 * common-mode input impedance low, and its drift over corners is opposite to
-* the mirror's, so the output common mode stays within 0.1 V of vcc - 0.9 V.
-* 176 ohm, about 6.7 mA
+* the mirror's, so the output common mode stays within 25 mV of vcc - 0.57 V.
+* 176 ohm, about 8 mA
 XRT tail gnd gnd rppd w=16u l=10.6u
 * 7 mA
 XMT tail vbn gnd gnd sg13_hv_nmos w=700u l=0.5u ng=70
@@ -42,9 +43,10 @@ XRKX vcc kx gnd rppd w=2u l=0.6u
 XMX cm vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=10
 
 * base pull-down
-* About 1 mA per pin keeps each base 0.1 V below its collector, so the
-* collector-base junction stays reverse biased at full swing (HD3 at fast_hot).
-XRDP inp gnd gnd rppd w=1u l=7.5u
-XRDN inn gnd gnd rppd w=1u l=7.5u
+* The base sits near cm, 0.29 V below the collector, so XRFP/N carries about 1.1 mA.
+* The pull-down takes slightly less, and the rest flows into cm, which lifts each
+* base about 10 mV over cm and keeps the input pair's Vce under 1.4 V at slow_cold.
+XRDP inp gnd gnd rppd w=1u l=9.5u   $ 2.5 k
+XRDN inn gnd gnd rppd w=1u l=9.5u
 
 .ends ronhold_inbuf

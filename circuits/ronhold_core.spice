@@ -56,8 +56,8 @@ XRDp drvp gnd gnd rppd w=1u l=3.4u   $ 950 ohm, 2 mA at the track level
 XRDn drvn gnd gnd rppd w=1u l=3.4u
 
 * fixed cancellation units
-XCFp holdp drvp cap_cmim w=2.45u l=2.45u   $ carries most of C_BE, so the typical code lands near 2
-XCFn holdn drvn cap_cmim w=2.45u l=2.45u
+XCFp holdp drvp cap_cmim w=1.2u l=1.2u   $ with the drawn coupling, puts the typical code near 3
+XCFn holdn drvn cap_cmim w=1.2u l=1.2u
 
 * trim buffers, two inverters a bit
 XMI0a t0b trim0 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
@@ -97,10 +97,12 @@ XA3p_4 holdp fp3p cap_cmim w=1.2u l=1.2u
 XA3p_5 holdp fp3p cap_cmim w=1.2u l=1.2u
 XA3p_6 holdp fp3p cap_cmim w=1.2u l=1.2u
 XA3p_7 holdp fp3p cap_cmim w=1.2u l=1.2u
-XSN0p fp0p s0 drvp gnd sg13_hv_nmos w=4u l=0.45u ng=1   $ R_on x (C_u + C_par) near 6 ps in hold
-XSN1p fp1p s1 drvp gnd sg13_hv_nmos w=8u l=0.45u ng=2   $ widths follow the units
-XSN2p fp2p s2 drvp gnd sg13_hv_nmos w=16u l=0.45u ng=4
-XSN3p fp3p s3 drvp gnd sg13_hv_nmos w=32u l=0.45u ng=8
+* The select switches are 8 um a unit. With the far plates' drawn wiring a 4 um switch lagged
+* the driver by an amount that follows the signal's level, which read as 4 mV of differential droop.
+XSN0p fp0p s0 drvp gnd sg13_hv_nmos w=8u l=0.45u ng=2
+XSN1p fp1p s1 drvp gnd sg13_hv_nmos w=16u l=0.45u ng=4   $ widths follow the units
+XSN2p fp2p s2 drvp gnd sg13_hv_nmos w=32u l=0.45u ng=8
+XSN3p fp3p s3 drvp gnd sg13_hv_nmos w=64u l=0.45u ng=16
 XSP0p fp0p s0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1   $ parks an unselected bit; kept small for the far plate's sake
 XSP1p fp1p s1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
 XSP2p fp2p s2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
@@ -122,10 +124,10 @@ XA3n_4 holdn fp3n cap_cmim w=1.2u l=1.2u
 XA3n_5 holdn fp3n cap_cmim w=1.2u l=1.2u
 XA3n_6 holdn fp3n cap_cmim w=1.2u l=1.2u
 XA3n_7 holdn fp3n cap_cmim w=1.2u l=1.2u
-XSN0n fp0n s0 drvn gnd sg13_hv_nmos w=4u l=0.45u ng=1
-XSN1n fp1n s1 drvn gnd sg13_hv_nmos w=8u l=0.45u ng=2
-XSN2n fp2n s2 drvn gnd sg13_hv_nmos w=16u l=0.45u ng=4
-XSN3n fp3n s3 drvn gnd sg13_hv_nmos w=32u l=0.45u ng=8
+XSN0n fp0n s0 drvn gnd sg13_hv_nmos w=8u l=0.45u ng=2
+XSN1n fp1n s1 drvn gnd sg13_hv_nmos w=16u l=0.45u ng=4
+XSN2n fp2n s2 drvn gnd sg13_hv_nmos w=32u l=0.45u ng=8
+XSN3n fp3n s3 drvn gnd sg13_hv_nmos w=64u l=0.45u ng=16
 XSP0n fp0n s0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
 XSP1n fp1n s1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
 XSP2n fp2n s2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1

@@ -76,3 +76,53 @@ Noise bench read no figure
    ngspice spaces the points of ``.noise`` and ``.ac`` a little differently over the same
    sweep, and the measurement refused the two plots. It now interpolates the gain in log
    frequency onto the noise points and checks that the AC sweep covers the band.
+
+Q1 over 1.5 V of Vce at 6 mA
+   With I_T1 raised to 6 mA and the hold pull-down to 0.72 V, Q1's collector on vcc saw
+   1.58 V at tt and 1.64 V at slow_cold, at the start of each track phase, where the track HBT
+   pulls the hold node down before the base has risen. A shared 51 ohm collector drop bypassed
+   by 1 pF now holds Q1 under 1.46 V at every corner on the schematic, and SFDR at tt rose by
+   2.5 dB with it.
+
+efdiff cascode base too low
+   The cascode base was first a 300 uA mirror into a resistor from vcc. At 2.3 V of drain the
+   mirror gave about 366 uA, so the base sat at vcc - 1.04 V and the pair's base-collector
+   junction reached +0.49 V. A divider from vcc replaced it, because a mirror-into-resistor
+   drop also grows with the wcs resistors and put the cascode at 1.57 V of Vce at slow_cold.
+   The divider's drop scales with vcc and keeps the cascode at 1.38 V or less.
+
+efdiff follower sinks in the noise
+   2 mA mirror sinks under the new followers put about 87 uV each on the pair's bases, referred
+   to the output. Resistor pull-downs replaced them.
+
+efdiff pair short of linearity at 3 mA
+   The pair's own HD3 was about -57 dBc at 3 mA a side, and the Q1 bases' DC level holds R_L's
+   current at 3 mA. A 2.1 kOhm bleed from vcc into each pair collector lets the pair run at
+   3.8 mA while R_L still carries 3 mA.
+
+inbuf input HBT at 1.41 V
+   With the inbuf output raised to vcc - 0.57 V, the input HBTs saw 1.41 V of Vce at
+   slow_cold. The base pull-down now takes less than the feedback resistor's DC current, so
+   the bases sit about 10 mV over the common-mode node, and Vce is 1.38 V.
+
+First read before the core's crossing
+   When ``function`` first read each hold phase 20 ps before the chosen delay, with the old
+   30 ps delay the first read came 10 ps after the pins' crossing, 2 ps after the core's, and
+   the held SNDR of both reads together fell to 29.7 dB (57.5 and 54.7 dB for each read
+   alone). The delay now comes from ``make read-delay``, which keeps both reads in the settled
+   part of the hold phase.
+
+Feedthrough over-cancelled with the drawn core
+   The first extraction put 1.1 fF between each hold node and its own Q1 base wiring and more
+   between the driver wiring and the hold node, and the untrimmed code gave -45.3 dB while the
+   committed code 2 over-cancelled (-37.3 dB at a residual phase of 167 degrees). The fixed
+   units shrank from 2.45 um to 1.2 um square, which puts the null near code 3 at tt again.
+
+Differential droop of 3 to 6 mV with the drawn core
+   On the schematic the droop read 1.5 mV at tt, but the first extraction gave 5.7 mV and the
+   second 3.2 mV at tt and 4.1 mV at slow_hot. The selected far plates follow the array driver
+   through their NMOS switches, and with the drawn far-plate wiring (6 to 16 fF a bit) that lag
+   depends on the signal's level, so the common-mode hold step turns into a differential slope.
+   Scaling the far plates' wiring to 30 % in the extracted netlist gave 1.4 mV, and switches
+   twice as wide gave 1.6 mV at slow_hot with the driver current unchanged. The switches are
+   now 8 um a unit.

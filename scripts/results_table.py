@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "build" / "signoff" / "ronhold" / "report.json"
 VALUES = ROOT / "build" / "signoff" / "ronhold" / "spec" / "values.csv"
 LIMITS = ROOT / "signoff" / "ronhold.limits.toml"
+CONFIG = ROOT / "signoff" / "ronhold.toml"
 README = ROOT / "README.md"
 BEGIN = "<!-- results table begins: written by scripts/results_table.py -->"
 END = "<!-- results table ends -->"
@@ -18,8 +19,11 @@ CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
 
 def rows():
+    """The specification's rows, then the project's own from the configuration."""
     import tomllib
-    return tomllib.loads(LIMITS.read_text())["spec"]
+    locked = tomllib.loads(LIMITS.read_text())["spec"]
+    own = tomllib.loads(CONFIG.read_text()).get("spec", [])
+    return locked + own
 
 
 def limit(row):
@@ -69,12 +73,14 @@ def table(report):
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {status(report, row['name'], row.get('stretch'))} |")
     made = datetime.datetime.fromtimestamp(REPORT.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
     lines += ["", f"Run: `signoff run signoff/ronhold.toml` (signoff {report['version']}) on {made}, verdict "
-              f"{report['verdict']}; every figure is from the schematic with estimated wire loads, since no block is drawn yet."]
+              f"{report['verdict']}. Every row runs with ronhold_core drawn and extracted (capacitance only) and the "
+              "other blocks from their schematics with estimated wire loads; s11, which the specification asks on "
+              "the schematic, runs the same way. Rows below the specification's are the project's own."]
     return "\n".join(lines)
 
 
 def main():
-    for path in (REPORT, VALUES, LIMITS, README):
+    for path in (REPORT, VALUES, LIMITS, CONFIG, README):
         if not path.is_file():
             print(f"results_table: {path} is missing; run `signoff run signoff/ronhold.toml` first", file=sys.stderr)
             return 1

@@ -148,7 +148,7 @@ INNER_X, OUTER_X = 24.0, 40.5
 CKN_Y, CKP_Y = 13.3, 14.0
 VCAS_Y = 15.0
 VCC_SPINE, SPINE_WIDTH = 18.7, 4.4
-VCC_EDGE = 73.0
+VCC_EDGE = 84.0
 RAIL_Y, RAIL_WIDTH = 55.3, 3.0
 S_Y = [52.5, 53.2, 53.9, 54.6]
 
@@ -174,8 +174,8 @@ UNIT = 1.2
 BITS = [[3, 3, 3, 3], [2, "f", 1, 2], [2, 1, 0, 2], [3, 3, 3, 3]]   # rows from the bottom
 TRACK = {(1, 2): -0.8, (1, "f"): 0.0, (1, 1): 0.8, (2, 2): -0.8, (2, 1): 0.0, (2, 0): 0.8}
 
-SWITCH_X = [54.0, 57.0, 60.0, 64.5]   # SN and SP of each bit share a column
-SN_SIZES = [(4, 1), (8, 2), (16, 4), (32, 8)]
+SWITCH_X = [54.0, 57.0, 61.5, 69.5]   # SN and SP of each bit share a column
+SN_SIZES = [(8, 2), (16, 4), (32, 8), (64, 16)]
 SP_WIDTHS = [1, 1, 2, 4]
 SN_Y, SP_Y = 37.0, 44.0
 FAR_X = [x - 0.7 for x in SWITCH_X]  # far-plate collectors on Metal3
@@ -395,7 +395,7 @@ def draw_grid(cell, hold_x):
         y = interior_bottom + PITCH * (row + 0.5)
         for column, bit in enumerate(bits):
             x = ARRAY_X + PITCH * (column + 0.5)
-            unit(cell, x, y, 2.45 if bit == "f" else UNIT)
+            unit(cell, x, y)
             track_y = y + TRACK.get((row, bit), 0.0)
             cut_array(cell, "v4", x, track_y, 1, 1)
             tracks.setdefault((bit, round(track_y, 3)), []).append(x)
@@ -549,12 +549,13 @@ def draw_collector_drop(cell):
 
 
 def draw_switches(cell):
-    box(cell, "tgo", 53.2, SN_Y - 0.6, 72.6, SN_Y + 4.55)
-    box(cell, "tgo", 53.2, SP_Y - 0.62, 72.6, SP_Y + 4.62)
-    box(cell, "nwell", 53.0, 43.0, 73.4, 51.3)
-    tap(cell, "ptap1", 18.5, 0.4, 53.5, 35.15)
-    tap(cell, "ntap1", 18.5, 1.0, 53.5, 49.6)
-    hline(cell, "m1", DRV_X - 0.2, 72.4, 36.25, 0.5)
+    edge = VCC_EDGE - 0.4
+    box(cell, "tgo", 53.2, SN_Y - 0.6, edge, SN_Y + 4.55)
+    box(cell, "tgo", 53.2, SP_Y - 0.62, edge, SP_Y + 4.62)
+    box(cell, "nwell", 53.0, 43.0, VCC_EDGE + 0.4, 51.3)
+    tap(cell, "ptap1", edge - 54.1, 0.4, 53.5, 35.15)
+    tap(cell, "ntap1", edge - 54.1, 1.0, 53.5, 49.6)
+    hline(cell, "m1", DRV_X - 0.2, edge - 0.2, 36.25, 0.5)
     via(cell, DRV_X, 36.25, "m1", "m3")
     vline(cell, "m3", DRV_X, 36.25, 40.25, 0.4)
     box(cell, "m1", 53.5, 48.6, VCC_EDGE + 0.2, 50.4)

@@ -148,7 +148,7 @@ INNER_X, OUTER_X = 24.0, 40.5
 CKN_Y, CKP_Y = 13.3, 14.0
 VCAS_Y = 15.0
 VCC_SPINE, SPINE_WIDTH = 18.7, 4.4
-VCC_EDGE = 84.0
+VCC_EDGE = 73.0
 RAIL_Y, RAIL_WIDTH = 55.3, 3.0
 S_Y = [52.5, 53.2, 53.9, 54.6]
 
@@ -174,10 +174,13 @@ UNIT = 1.2
 BITS = [[3, 3, 3, 3], [2, "f", 1, 2], [2, 1, 0, 2], [3, 3, 3, 3]]   # rows from the bottom
 TRACK = {(1, 2): -0.8, (1, "f"): 0.0, (1, 1): 0.8, (2, 2): -0.8, (2, 1): 0.0, (2, 0): 0.8}
 
-SWITCH_X = [54.0, 57.0, 61.5, 69.5]   # SN and SP of each bit share a column
+SWITCH_X = [54.0, 57.0, 61.5, 69.5]   # SP columns; SN0 to SN2 share theirs
 SN_SIZES = [(8, 2), (16, 4), (32, 8), (64, 16)]
 SP_WIDTHS = [1, 1, 2, 4]
 SN_Y, SP_Y = 37.0, 44.0
+SN3_Y = 31.2            # SN3 below the driver bus, its last gate under SP3's
+SN3_X = SWITCH_X[3] - 15 * 0.83
+TAP_Y = 29.55
 FAR_X = [x - 0.7 for x in SWITCH_X]  # far-plate collectors on Metal3
 DRV_X = 52.5
 
@@ -418,7 +421,7 @@ def draw_grid(cell, hold_x):
     box(cell, "m5", right - PITCH / 2, bottom + 1.0, 49.0, bottom + 2.3)
     via(cell, 48.6, bottom + PITCH / 2, "m1", "m5")
     hline(cell, "m1", 48.3, 53.9, bottom + PITCH / 2, 0.4)
-    box(cell, "m1", 53.5, bottom + PITCH / 2 - 0.2, 53.9, 35.4)
+    box(cell, "m1", 53.5, TAP_Y, 53.9, bottom + PITCH / 2 + 0.2)
 
 
 def draw_drivers(cell):
@@ -550,10 +553,10 @@ def draw_collector_drop(cell):
 
 def draw_switches(cell):
     edge = VCC_EDGE - 0.4
-    box(cell, "tgo", 53.2, SN_Y - 0.6, edge, SN_Y + 4.55)
+    box(cell, "tgo", 53.2, SN3_Y - 0.9, edge, SN_Y + 4.55)
     box(cell, "tgo", 53.2, SP_Y - 0.62, edge, SP_Y + 4.62)
     box(cell, "nwell", 53.0, 43.0, VCC_EDGE + 0.4, 51.3)
-    tap(cell, "ptap1", edge - 54.1, 0.4, 53.5, 35.15)
+    tap(cell, "ptap1", edge - 54.1, 0.4, 53.5, TAP_Y)
     tap(cell, "ntap1", edge - 54.1, 1.0, 53.5, 49.6)
     hline(cell, "m1", DRV_X - 0.2, edge - 0.2, 36.25, 0.5)
     via(cell, DRV_X, 36.25, "m1", "m3")
@@ -564,19 +567,23 @@ def draw_switches(cell):
     for bit, x in enumerate(SWITCH_X):
         width, fingers = SN_SIZES[bit]
         far = FAR_X[bit]
-        low = 36.95 if bit == 3 else 38.9
+        strap_y = 33.2 if bit == 3 else 38.9
         high = 46.85 if bit == 3 else 44.5
-        vline(cell, "m3", far, low, high, 0.4)
+        vline(cell, "m3", far, strap_y, high, 0.4)
 
-        # NMOS to the driver
-        sn = mos(cell, "nmosHV", width, 0.45, fingers, x, SN_Y)
+        # NMOS to the driver bus, SN3 on its own row below it with the gates underneath
+        if bit == 3:
+            sn = mos(cell, "nmosHV", width, 0.45, fingers, SN3_X, SN3_Y, gate_side=-1)
+        else:
+            sn = mos(cell, "nmosHV", width, 0.45, fingers, x, SN_Y)
+        drains = sn["stripes"][1::2]
         for index, stripe in enumerate(sn["stripes"]):
             if index % 2 == 0:
                 stripe_to(cell, stripe, 36.25)
             else:
-                stripe_via(cell, stripe, 38.9)
-        hline(cell, "m2", far - 0.2, sn["stripes"][1::2][-1].right + 0.1, 38.9, 0.4)
-        via(cell, far, 38.9, "m2", "m3")
+                stripe_via(cell, stripe, strap_y)
+        hline(cell, "m2", min(far, drains[0].left) - 0.2, drains[-1].right + 0.1, strap_y, 0.4)
+        via(cell, far, strap_y, "m2", "m3")
 
         # PMOS park to vcc, gate below
         sp = mos(cell, "pmosHV", SP_WIDTHS[bit], 0.45, 1, x, SP_Y, gate_side=-1)
@@ -586,7 +593,7 @@ def draw_switches(cell):
         via(cell, far, 44.5, "m2", "m3")
 
         # select line down to both gates
-        gate_x = sn["gates"][0].center().x
+        gate_x = sp["gates"][0].center().x
         vline(cell, "m3", gate_x, sn["bar"].center().y, S_Y[bit], 0.4)
         via(cell, gate_x, sn["bar"].center().y, "m1", "m3", bare=True)
         via(cell, gate_x, sp["bar"].center().y, "m1", "m3", bare=True)

@@ -181,7 +181,7 @@ SN_Y, SP_Y = 37.0, 44.0
 SN3_Y = 31.2            # SN3 below the driver bus, its last gate under SP3's
 SN3_X = SWITCH_X[3] - 15 * 0.83
 TAP_Y = 29.55
-FAR_X = [x - 0.7 for x in SWITCH_X]  # far-plate collectors on Metal3
+FAR_X = [x - 0.7 for x in SWITCH_X[:3]] + [64.0]  # far-plate collectors on Metal3, fp3 clear of the S3 line
 DRV_X = 52.5
 
 # axis column: XCQ over the bias and the drivers, CCAS over the trim buffers
@@ -439,7 +439,7 @@ def draw_drivers(cell):
     cut_array(cell, "v2", emitter.center().x, emitter.center().y, 4, 2)
     cut_array(cell, "v3", emitter.left + 1.2, emitter.center().y, 2, 2)
     box(cell, "m4", emitter.left + 0.2, emitter.bottom + 0.15, emitter.left + 2.2, DRIVE_RUN_Y + 0.4)
-    hline(cell, "m4", emitter.left + 0.2, DRV_X + 0.3, DRIVE_RUN_Y, 0.8)
+    hline(cell, "m4", emitter.left + 0.2, DRV_X + 0.3, DRIVE_RUN_Y, 0.5)
     via(cell, DRV_X, DRIVE_RUN_Y, "m3", "m4")
     vline(cell, "m3", DRV_X, DRIVE_RUN_Y, 36.25, 0.4)
     drive_x = emitter.right - 0.6

@@ -26,10 +26,12 @@ XRCp ctop colp gnd rppd w=6u l=1.24u   $ 65 ohm, gain near 1.03 to the follower 
 XRCn ctop coln gnd rppd w=6u l=1.24u
 
 * followers into the comparator loads
-XQFp cfp colp outp gnd npn13G2 Nx=4   $ 3.5 mA, above what Nx=2 may carry
-XQFn cfn coln outn gnd npn13G2 Nx=4
-XRFp vcc cfp gnd rppd w=2u l=1.05u   $ 171 ohm; the 0.6 V drop holds Vce under 1.4 V through the output dips
-XRFn vcc cfn gnd rppd w=2u l=1.05u
+XQFp cf colp outp gnd npn13G2 Nx=4   $ 3.5 mA, above what Nx=2 may carry
+XQFn cf coln outn gnd npn13G2 Nx=4
+* One shared collector drop, held by a capacitor, keeps the followers out of saturation at the
+* output peaks. Separate drops swung with the follower currents and cost about 1 dB of SFDR.
+XRF vcc cf gnd rppd w=4u l=1.17u   $ 93 ohm, 0.65 V at 7 mA
+XCF cf gnd cap_cmim w=20u l=20u
 * The followers share one 7 mA tail through 200 ohm each, so its drain capacitance sits on a
 * common-mode node instead of on the outputs.
 XRTp outp dtail gnd rppd w=2u l=1.28u   $ 200 ohm

@@ -1,10 +1,13 @@
 Droop attempts
 ==============
 
-The droop row asks for at most 3 mV over one hold phase at 100 C, measured as the slope of each
-hold node from 15 to 40 ps after the core's own track-to-hold crossing, times 50 ps. Each
-attempt below was run with ``signoff sim signoff/ronhold.toml droop`` or the full sign-off run
-at the corners named, on the schematic.
+The droop row asks for at most 3 mV over one hold phase at 100 C. Attempts 1 to 5 were made
+while the figure was the slope of each hold node alone from 15 to 40 ps after the core's own
+track-to-hold crossing, times 50 ps, on the schematic. That figure measured the common-mode
+hold step, which the held signal does not carry, and the design review replaced it with the
+slope of holdp - holdn at +150 mV and at -150 mV at the pins (the larger). Attempts 6 and 7
+are on that figure, with the drawn core extracted. Each attempt was run with
+``signoff sim signoff/ronhold.toml droop`` or the full sign-off run at the corners named.
 
 Cause
 -----
@@ -58,8 +61,27 @@ The same 50 ohm in series with each hold-side cascode's collector, in a scratch 
 the figure to 12.2 mV at tt and 31.4 mV at slow_cold, since it slows the pull-down that the
 cascode delivers. Not kept.
 
-Best figure
------------
+The differential figure
+-----------------------
 
-6.6 mV at fast_hot, 10.1 mV at tt and 27.6 mV at slow_cold and slow_hot, from the full sign-off
-run in the README's table. The row stays pending.
+On the schematic the differential figure read 1.5 mV at tt. The first drawn core gave 5.7 mV
+and the second 3.2 mV at tt and 4.1 mV at slow_hot. The selected far plates follow the array
+driver through their NMOS switches, and with the drawn far-plate wiring (6 to 16 fF a bit) the
+lag depends on the signal's level, so the common-mode hold step turns into a differential
+slope. In the extracted netlist at slow_hot and code 3, scaling the driver's wiring to 30 %
+gave 2.9 mV, scaling the far plates' wiring to 30 % gave 1.4 mV, and both gave 0.9 mV.
+
+Attempt 6: stronger array drivers
+---------------------------------
+
+A 475 ohm pull-down (4 mA a driver, 13 mW more) gave 3.5 mV at tt, 4.1 mV at slow_hot and
+1.4 mV at fast_hot at code 3. With switches twice as wide in the extracted netlist it gave
+1.1 mV at slow_hot, and the original 950 ohm gave 1.6 mV with the same switches. Not kept,
+because the switches did the work without the power.
+
+Attempt 7: select switches twice as wide
+----------------------------------------
+
+8 um a unit instead of 4 um, drawn in the third cut of the layout. Together with the reworked
+outbuf the figure at the committed code 3 is 1.8 mV at tt, 0.1 mV at slow_hot and 0.4 mV at
+fast_hot. Kept, and the row is met; the sign-off run's figures are in the README's table.

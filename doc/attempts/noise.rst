@@ -3,7 +3,8 @@ Noise attempts
 
 The noise row asks for at most 450 uVrms from 10 MHz to 10 GHz, referred to the differential
 input pins in track mode, as an estimate from ``.noise``. Each attempt below was run with
-``signoff sim signoff/ronhold.toml noise`` on the schematic.
+``signoff sim signoff/ronhold.toml noise``, on the schematic for attempts 1 to 3 and with the
+drawn core extracted for attempt 4.
 
 Cause
 -----
@@ -24,15 +25,31 @@ The outbuf loads were raised from 150 to 225 ohm, so its own noise counts less a
 The figure fell from 547 to 514 uV at tt and from 694 to 649 uV at slow_hot, while SFDR at tt
 fell from 54.2 to 51.1 dB. Not kept.
 
-Next
-----
+Attempt 2: gain ahead of the core
+---------------------------------
 
-A lower R_L needs a larger I_T1 for the same hold pull-down, for example 6 mA into 93 ohm,
-which would take efdiff's share down by a third. That changes Q1, the cascodes and the array
-sizes, and belongs with the next round of corner closing.
+I_T1 rose to 6 mA with R_L at 120 ohm, and efdiff's degeneration fell to 102 ohm, for a gain
+of about 1.45 from the pins to the Q1 bases. The figure at slow_hot fell from 697 to 508 uV.
+The per-device summary of that run put outbuf at 341 uV, efdiff at 263 uV, inbuf at 257 uV and
+the core at 85 uV, referred to the pins. Kept.
 
-Best figure
------------
+Attempt 3: efdiff with followers and inbuf at higher gain
+---------------------------------------------------------
 
-548 uV at tt and 697 uV at slow_hot, from the full sign-off run in the README's table. The row
-stays pending.
+efdiff got its followers back under the plan's cascode, with a T of 100 ohm to one tail, and
+inbuf's degeneration fell to 22 ohm with its output raised to vcc - 0.57 V. The gain from the
+pins to the Q1 bases is 1.53 to 1.59 over the corners. slow_hot gave 477 uV (inbuf 203 uV,
+efdiff 271 uV). efdiff stays over its 220 uV share, because R_L alone gives about 190 uV at this
+gain and the T adds about 170 uV. Kept.
+
+Attempt 4: outbuf at more current and lower resistance
+------------------------------------------------------
+
+outbuf runs at 5.5 mA a side with 51 ohm of degeneration and 65 ohm loads. Its share at
+slow_hot fell from 341 to 210 uV, and the chain gave 402 uV at slow_hot and 322 uV at tt with the
+extracted core. Kept, and the row is met.
+
+Result
+------
+
+The figures of the sign-off run are in the README's table. Power at tt rose from 261 to 331 mW.

@@ -6,7 +6,9 @@ sg13_hv MOS. It takes a 300 mVpp differential input from 50 ohm, samples it on a
 differential clock and drives four comparator input pairs. Hold-mode feedthrough through the
 sampling followers' base-emitter capacitance is cancelled by a fixed unit and a 4-bit trimmed
 cap_cmim array on each side, cross-coupled from the opposite side's signal. Its main figure is
-SFDR near Nyquist.
+SFDR near Nyquist. The core (followers, steering pairs, hold capacitors, drivers and arrays)
+is drawn from the kit's PCells as two mirror-symmetric halves, and every testbench simulates
+it extracted.
 
 ```
  inp,inn ──► inbuf ──► efdiff ──► core ─────────────────► outbuf ──► 4 × comparator pair
@@ -43,7 +45,12 @@ Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-19, verdict OP
 <!-- results table ends -->
 
 Rows marked pending are listed with their reasons in `signoff/pending`, which CI prints. The
-model row waits for the behavioural model, which is not built yet.
+model row waits for the behavioural model, which is not built yet, and the project's acq row is
+missed at slow_hot and fast_hot (the Acquisition attempts document has three attempts).
+
+`signoff run signoff/ronhold_core.toml` holds the drawn core alone to zero DRC errors, an LVS
+match and its hold-mode feedthrough row (core_holdft), with the other blocks from their
+schematics around it. The layout is in `doc/ronhold_core_layout.png`.
 
 ## Sign-off
 
@@ -54,8 +61,8 @@ OPEN.
 
 ## Use
 
-Two commands cover the work, from a clone with ngspice, signoff, iverilog, KLayout and the IHP
-SG13G2 kit under `$PDK_ROOT` on the machine:
+Two commands cover the work, from a clone with ngspice, signoff, iverilog, KLayout, Magic,
+Netgen and the IHP SG13G2 kit under `$PDK_ROOT` on the machine:
 
 ```
 make main    # the main job: the full-chain function and sfdr runs at tt
@@ -66,6 +73,11 @@ make test    # what CI runs: the pytest suite, then signoff run on every configu
 the tt sfdr record after 150 settling cycles instead of 16. `make trim` sweeps the 16
 cancellation codes at tt with the holdft bench and writes the best to `benches/trim_code.inc`,
 which every bench then uses at every corner; the sweep's table is in the Results document, under Trim sweep.
+`make read-delay` sweeps the read instant of the sfdr record at every corner and writes the one
+read delay that every bench uses. `make layout` draws the core into `build/gds/`, and
+`make layout-png` redraws its picture. `make crossed` runs every bench but function once at the
+crossings beyond the locked corners (fast and cold, slow at high supply, passives against
+transistors), outside CI.
 
 Python 3 with numpy runs the measurements; the tests also need pytest (`.ci/run` installs both).
 
@@ -89,6 +101,7 @@ Python 3 with numpy runs the measurements; the tests also need pytest (`.ci/run`
 | benches | ngspice testbenches, one a figure |
 | ronhold | the measurements, one function a figure, run after each bench |
 | tests | pytest cases on synthetic waveforms, and the planted faults |
-| scripts | the trim sweep and the README table |
-| signoff | the sign-off configuration, the locked limits and the open list |
+| layout | the drawn core (`ronhold_core.py`, klayout.db and the kit's PCells) and its picture |
+| scripts | the trim and read-delay sweeps and the README table |
+| signoff | the sign-off configurations, the locked limits and the open list; `crossed/` holds the crossed corners, which CI does not run |
 | doc | the design review, failures met, results and attempts on missed rows |

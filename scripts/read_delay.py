@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Choose the one read delay from the pins' clock crossing from an sfdr sweep at every corner."""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ronhold import measure, post  # noqa: E402
+from ronhold.generated import replace_between  # noqa: E402
 from ronhold.raw import read_plot  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
@@ -89,12 +89,7 @@ def write_table(sweeps, delay, latest):
         cells = " ".join(f"{sweeps[corner][0][index]:<9.2f}" for corner in CORNERS).rstrip()
         rows.append(f"{value:<9g} {cells}{mark}")
     rows += [header, ""]
-    text = RESULTS.read_text()
-    if BEGIN not in text or END not in text:
-        raise DelayError(f"{RESULTS} lacks the read delay table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    RESULTS.write_text(head + BEGIN + "\n" + "\n".join(rows) + "\n" + END + tail)
+    replace_between(RESULTS, BEGIN, END, "\n".join(rows))
 
 
 def main():

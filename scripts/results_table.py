@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ronhold.generated import MarkerError, replace_between  # noqa: E402
+
 REPORT = ROOT / "build" / "signoff" / "ronhold" / "report.json"
 VALUES = ROOT / "build" / "signoff" / "ronhold" / "spec" / "values.csv"
 LIMITS = ROOT / "signoff" / "ronhold.limits.toml"
@@ -85,13 +89,11 @@ def main():
             print(f"results_table: {path} is missing; run `signoff run signoff/ronhold.toml` first", file=sys.stderr)
             return 1
     report = json.loads(REPORT.read_text())
-    text = README.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"results_table: {README} lacks the table markers", file=sys.stderr)
+    try:
+        replace_between(README, BEGIN, END, table(report))
+    except MarkerError as error:
+        print(f"results_table: {error}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    README.write_text(head + BEGIN + "\n" + table(report) + "\n" + END + tail)
     return 0
 
 

@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ronhold.generated import MarkerError, replace_between  # noqa: E402
+
 CODES = range(16)
 CODE_FILE = ROOT / "benches" / "trim_code.inc"
 RESULTS = ROOT / "doc" / "results.rst"
@@ -65,12 +69,10 @@ def write_table(found, chosen):
         mark = " (chosen)" if code == chosen else ""
         rows.append(f"{code:<4} {db:<14.2f} {phase:.1f}{mark}")
     rows += ["==== ============== ===================", ""]
-    text = RESULTS.read_text()
-    if BEGIN not in text or END not in text:
-        raise TrimError(f"{RESULTS} lacks the trim table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    RESULTS.write_text(head + BEGIN + "\n" + "\n".join(rows) + "\n" + END + tail)
+    try:
+        replace_between(RESULTS, BEGIN, END, "\n".join(rows))
+    except MarkerError as error:
+        raise TrimError(str(error)) from None
 
 
 def main():

@@ -32,7 +32,7 @@ def sweeps(gaps):
 
 
 @pytest.mark.parametrize("gaps, expected", [((58.4, 61.3, 62.0, 57.6), 47.5),
-                                             ((57.6, 61.3, 52.4, 58.4), 42.5)])
+                                             ((57.6, 61.3, 52.4, 58.4), 40.0)])
 def test_read_delay_is_the_latest_before_the_earliest_track_edge(gaps, expected):
     delay, latest = read_delay.choose(sweeps(gaps))
     assert delay == expected

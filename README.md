@@ -24,24 +24,27 @@ it extracted.
 <!-- results table begins: written by scripts/results_table.py -->
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | mismatch (tt) | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= 30 dB | 45.75 |  |  |  |  | met |
-| function | >= 30 dB | 45.75 | 39.21 | 42.76 | 45.13 |  | met |
-| track_bw | >= 12 GHz | 20.71 | 17.13 | 15.65 | 24.43 |  | met |
-| sfdr | >= 38 dB | 54.37 | 52.32 | 56.49 | 56.1 |  | met |
-| sfdr_mismatch | >= 38 dB |  |  |  |  | 52.83 (worst of 5) | met |
-| holdft | <= -34 dB | -41.53 | -39.9 | -38.13 | -42.57 |  | met |
-| holdft_mismatch | <= -34 dB |  |  |  |  | -36.34 (worst of 10) | met |
-| droop | <= 3 mV | 10.15 | 27.64 | 27.64 | 6.576 |  | pending |
-| s11 | <= -10 dB | -14.39 | -12.57 | -12.43 | -16.9 |  | met |
-| noise | <= 450 uV | 548.1 | 557.9 | 696.7 | 576.1 |  | pending |
-| power | <= 350 mW | 261.4 |  |  |  |  | met |
-| vce | <= 1.5 V |  |  |  | 1.448 |  | met |
-| stability | <= 15 % | 0.207 | 0.1771 | 0.195 | 0.2511 |  | met |
+| function_tt | >= 30 dB | 50.11 |  |  |  |  | met |
+| function | >= 30 dB | 50.11 | 50.28 | 47.77 | 47.08 |  | met |
+| track_bw | >= 12 GHz | 19.65 | 16.69 | 15.18 | 22.45 |  | met |
+| sfdr | >= 38 dB | 52.43 | 55.91 | 53.49 | 47.17 |  | met |
+| sfdr_mismatch | >= 38 dB |  |  |  |  | 46.24 (worst of 5) | met |
+| holdft | <= -34 dB | -43.02 | -39.83 | -36.61 | -43.19 |  | met |
+| holdft_mismatch | <= -34 dB |  |  |  |  | -39.24 (worst of 10) | met |
+| droop | <= 3 mV | 1.792 | 0.07992 | 0.07992 | 0.3507 |  | met |
+| s11 | <= -10 dB | -13.61 | -11.89 | -11.88 | -15.91 |  | met |
+| noise | <= 450 uV | 321.9 | 324.7 | 402.6 | 340.2 |  | met |
+| power | <= 350 mW | 331.1 |  |  |  |  | met |
+| vce | <= 1.5 V |  |  |  | 1.404 |  | met |
+| stability | <= 15 % | 0.1235 | 0.1048 | 0.1302 | 0.1578 |  | met |
 | model | <= 3 dB |  |  |  |  |  | pending |
-| sfdr_stretch | >= 44 dB | 54.37 | 52.32 | 56.49 | 56.1 |  | stretch, not gating |
-| track_bw_stretch | >= 16 GHz | 20.71 | 17.13 | 15.65 | 24.43 |  | stretch, not gating |
+| sfdr_stretch | >= 44 dB | 52.43 | 55.91 | 53.49 | 47.17 |  | stretch, not gating |
+| track_bw_stretch | >= 16 GHz | 19.65 | 16.69 | 15.18 | 22.45 |  | stretch, not gating |
+| q1_off_margin | >= 0.35 V | 0.5768 | 0.6049 | 0.4873 | 0.5328 |  | met |
+| q1_off_margin_trough | >= 0.35 V | 0.53 | 0.5489 | 0.5589 | 0.5126 |  | met |
+| acq | <= 1 % | 0.8557 | 0.2641 | 1.315 | 1.11 |  | pending |
 
-Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-19, verdict OPEN; every figure is from the schematic with estimated wire loads, since no block is drawn yet.
+Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN. Every row runs with ronhold_core drawn and extracted (capacitance only) and the other blocks from their schematics with estimated wire loads; s11, which the specification asks on the schematic, runs the same way. Rows below the specification's are the project's own.
 <!-- results table ends -->
 
 Rows marked pending are listed with their reasons in `signoff/pending`, which CI prints. The

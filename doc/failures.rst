@@ -126,3 +126,37 @@ Differential droop of 3 to 6 mV with the drawn core
    Scaling the far plates' wiring to 30 % in the extracted netlist gave 1.4 mV, and switches
    twice as wide gave 1.6 mV at slow_hot with the driver current unchanged. The switches are
    now 8 um a unit.
+
+outbuf cascodes lower than intended
+   The old outbuf's cascode bases sat at vcc - 0.75 V at tt, not 0.6 V, because the nominal
+   200 uA mirror gave about 250 uA at 2.5 V of drain, and the pair's base-collector junction
+   reached +0.5 V at the signal's peak. The bias is now 1.5 kOhm on a 300 uA mirror, sized from
+   the measured current.
+
+Comparator pairs near saturation
+   With the outputs at vcc - 1.51 V the comparator pairs' Vce fell to 0.36 V and the output was
+   still settling at the read. The outputs now sit at vcc - 1.63 V, which leaves the pairs at
+   least 0.5 V.
+
+outbuf followers rang
+   The followers' inductive output rang near 50 GHz against the comparator inputs. A 20 ohm
+   series resistor and an RC snubber damped it but cut the track bandwidth to 11.6 GHz at
+   slow_hot and SFDR at slow_cold to 45.3 dB, and a 33 ohm resistor alone added 71 uV of noise a
+   side. Both were taken out, and the ringing is left to the read delay.
+
+outbuf follower collector drops
+   Per-side drops of 114 ohm put the followers at 1.56 V of Vce at slow_cold, and 171 ohm swung
+   with the follower current and cost about 1 dB of SFDR. One shared 93 ohm drop with a
+   capacitor replaced them.
+
+outbuf tail current in the common mode
+   The 11 mA tail mirror's drain capacitance turned the hold common-mode swing into about
+   +-4 mA of common-mode current. An ideal tail gained only 0.7 to 0.8 dB of SFDR, so the only
+   fix kept is a 1.35 pF capacitor on the shared load node.
+
+Acquisition row missed
+   The project's acq row (first held sample after a full-scale step within 1 % of its value
+   1 ns later) reads 1.32 % at slow_hot and 1.11 % at fast_hot. The held samples approach their
+   final value along a tail of some 300 ps that is present at the inbuf output already and is
+   not self-heating. Three attempts are recorded in the Acquisition attempts document, and the
+   row stays open.

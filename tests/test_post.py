@@ -287,11 +287,14 @@ def write_holdft(path, ft_dbc, phase_deg, second_edge=False, edge=520e-12, outpu
     write_raw(path, vectors)
 
 
-@pytest.mark.parametrize("vbe_hold", [(0.31, 0.36), (0.36, 0.31)])
-def test_holdft_figures(tmp_path, capsys, vbe_hold):
-    write_holdft(tmp_path / "holdft.raw", -40, 150, vbe_hold=vbe_hold)
-    write_holdft(tmp_path / "holdft0.raw", -31, -30)
-    code, out, err = run(tmp_path, "holdft", capsys)
+@pytest.mark.parametrize("bench, output, vbe_hold", [("holdft", "out", (0.31, 0.36)),
+                                                     ("holdft", "out", (0.36, 0.31)),
+                                                     ("coreft", "hold", (0.31, 0.36))])
+def test_feedthrough_figures(tmp_path, capsys, bench, output, vbe_hold):
+    """holdft reads the outputs and coreft the hold nodes; Q1's worst side in both orders."""
+    write_holdft(tmp_path / f"{bench}.raw", -40, 150, output=output, vbe_hold=vbe_hold)
+    write_holdft(tmp_path / f"{bench}0.raw", -31, -30, output=output)
+    code, out, err = run(tmp_path, bench, capsys)
     assert code == 0, err
     result = figures(out)
     assert result["ft_db"] == pytest.approx(-40.0, abs=0.01)
@@ -300,17 +303,6 @@ def test_holdft_figures(tmp_path, capsys, vbe_hold):
     assert result["q1_vbe_hold_v"] == pytest.approx(0.36, abs=1e-6)
     assert result["q1_vbe_track_v"] == pytest.approx(0.87, abs=1e-3)
     assert result["q1_off_margin_v"] == pytest.approx(0.51, abs=1e-3)
-
-
-def test_coreft_reads_the_hold_nodes(tmp_path, capsys):
-    write_holdft(tmp_path / "coreft.raw", -38, 100, output="hold")
-    write_holdft(tmp_path / "coreft0.raw", -30, 10, output="hold")
-    code, out, err = run(tmp_path, "coreft", capsys)
-    assert code == 0, err
-    result = figures(out)
-    assert result["ft_db"] == pytest.approx(-38.0, abs=0.01)
-    assert result["ft_phase_deg"] == pytest.approx(100.0, abs=0.1)
-    assert result["ft_untrimmed_db"] == pytest.approx(-30.0, abs=0.01)
 
 
 def test_holdft_needs_both_runs(tmp_path, capsys):

@@ -43,7 +43,7 @@ XCCAS vcas gnd cap_cmim w=20u l=20u   $ AC ground for the cascode bases
 XQDp cdp inn drvp gnd npn13G2 Nx=2   $ 2 mA at 1 mA per Nx
 XQDn cdn inp drvn gnd npn13G2 Nx=2
 * A follower from vcc holds each driver's collector one V_BE down, so its Vce stays between
-* 0.3 V in track and 1.15 V in hold while the emitter rides the 0.56 V hold step.
+* 0.25 V in track and 1.3 V in hold while the emitter rides the 0.72 V hold step.
 * Its base is fed through 160 ohm: a junction straight across vcc lets the operating point's
 * gmin stepping push amperes through it, and self-heating then diverges.
 XQKp vcc kp cdp gnd npn13G2 Nx=2

@@ -148,15 +148,18 @@ themselves (row 22). Each row below is now covered by the test or run that it na
        slow_cold a follower and the pair take 1.9 V of V_BE, so the T degeneration's drop no
        longer fits.
      - high
-     - The followers are back, with a bypassed collector drop. The pair sits under a cascode
-       that takes the hold step, and the input stage's output rose to fit the stack.
+     - The followers are back, with a shared 88 ohm collector drop bypassed by 1 pF. The pair
+       sits under a cascode biased from a divider on vcc, and the input stage's output rose to
+       vcc - 0.57 V to fit the stack. The cascode's base-collector junction reaches +0.55 V in
+       hold at slow_cold, more than the planned +0.32 V, with no loss of SFDR in the runs.
      - ``sfdr`` (``vce_max_v`` and SFDR), ``track`` and ``step`` at every corner.
    * - 14
      - ``noise`` read 548 uV at tt and 697 uV at slow_hot, because every stage after the input
        ran near unity gain with 125 to 185 ohm of resistance.
      - high
-     - Gain of about 1.5 from the pins to the Q1 bases, I_T1 of 6 mA into 120 ohm, and an
-       outbuf at more current and lower resistance.
+     - Gain of 1.53 to 1.59 from the pins to the Q1 bases, I_T1 of 6 mA into 120 ohm, and an
+       outbuf at 5.5 mA a side with 51 ohm of degeneration. The sign-off run gives 322 uV at tt
+       and 403 uV at slow_hot, at 331 mW.
      - ``noise`` and ``sfdr`` at every corner.
    * - 15
      - At slow_cold each hold-to-track edge pulled both hold nodes down by 150 to 240 mV, and
@@ -170,7 +173,8 @@ themselves (row 22). Each row below is now covered by the test or run that it na
        the 1.4 V design budget.
      - low
      - A shared 51 ohm collector drop for the Q1 pair, bypassed by 1 pF, which cq follows
-       only in part over the cycle.
+       only in part over the cycle. The worst device is now the hold-side cascode Q7, at 1.55 to
+       1.64 V off the locked corner, which stays listed in ``signoff/pending``.
      - ``sfdr`` prints ``vce_max_v`` and the worst device at every corner.
    * - 17
      - With the followers back and collector resistors on the pair, the pair's Vce had to
@@ -191,14 +195,15 @@ themselves (row 22). Each row below is now covered by the test or run that it na
        slow_hot.
      - medium
      - Allocation at slow_hot: inbuf 230 uV, efdiff with R_L 220 uV, core 120 uV and outbuf
-       220 uV, 420 uV in all, with a design ceiling of 335 mW at tt.
+       220 uV, 420 uV in all, with a design ceiling of 335 mW at tt. The blocks reached inbuf
+       203 uV, efdiff 271 uV and outbuf 210 uV, and the chain 402 uV.
      - ``noise`` at every corner and ``power`` at tt.
    * - 20
      - A 0.2 V Q1 off margin admits 25 to 40 uA at 100 C, and the hold pull-down was sized
        with the typical R_L.
      - medium
      - The margin rows ask for 0.35 V. I_T1 x R_L is 0.72 V typical and 0.65 V with the bcs
-       R_L, above 2a + 0.4 V = 0.62 V at a base amplitude of 110 mV.
+       R_L, above 2a + 0.4 V = 0.64 V at a gain of 1.58. The sign-off run gives at least 0.49 V.
      - Rows ``q1_off_margin`` and ``q1_off_margin_trough`` at every corner.
    * - 21
      - A smaller R_L does not shorten the hold-to-track dip, because the dip is set by the

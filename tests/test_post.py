@@ -39,6 +39,13 @@ def figures(out):
     return result
 
 
+def truncate(path, stop):
+    """Cut a raw file's record at stop seconds, as a run that ended early would leave it."""
+    plot = post.read_plot(path)
+    kept = plot.scale < stop
+    write_raw(path, [(name, plot[name][kept]) for name in plot.names])
+
+
 def core_phase(t):
     """Time since the core's latest track-to-hold crossing."""
     return np.mod(t - FIRST_FALL - CORE_DELAY, PERIOD)
@@ -236,9 +243,7 @@ def test_sfdr_fails_when_the_core_is_not_read(tmp_path, capsys):
 
 def test_sfdr_fails_on_a_short_run(tmp_path, capsys):
     write_sfdr(tmp_path)
-    plot = post.read_plot(tmp_path / "sfdr.raw")
-    short = plot.scale <= 5e-9
-    write_raw(tmp_path / "sfdr.raw", [(name, plot[name][short]) for name in plot.names])
+    truncate(tmp_path / "sfdr.raw", 5e-9)
     code, out, err = run(tmp_path, "sfdr", capsys)
     assert code != 0 and out == ""
     assert "crossings" in err
@@ -393,9 +398,7 @@ def test_droop_fails_when_the_negative_run_misses_its_input(tmp_path, capsys, pi
 def test_droop_fails_on_too_few_crossings(tmp_path, capsys):
     write_droop(tmp_path / "droop_pos.raw", 1.0)
     write_droop(tmp_path / "droop_neg.raw", 1.0, pins_mv=-150.0)
-    plot = post.read_plot(tmp_path / "droop_neg.raw")
-    short = plot.scale < 2.0e-9
-    write_raw(tmp_path / "droop_neg.raw", [(name, plot[name][short]) for name in plot.names])
+    truncate(tmp_path / "droop_neg.raw", 2.0e-9)
     code, out, err = run(tmp_path, "droop", capsys)
     assert code != 0 and out == ""
     assert "crossings" in err
@@ -444,9 +447,7 @@ def test_acq_fails_when_the_output_does_not_move(tmp_path, capsys):
 
 def test_acq_fails_on_a_record_too_short_for_the_final_value(tmp_path, capsys):
     write_acq(tmp_path, 1.8)
-    plot = post.read_plot(tmp_path / "acq.raw")
-    short = plot.scale < 2.9e-9
-    write_raw(tmp_path / "acq.raw", [(name, plot[name][short]) for name in plot.names])
+    truncate(tmp_path / "acq.raw", 2.9e-9)
     code, out, err = run(tmp_path, "acq", capsys)
     assert code != 0 and out == ""
     assert "after it" in err

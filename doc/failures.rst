@@ -160,3 +160,16 @@ Acquisition row missed
    final value along a tail of some 300 ps that is present at the inbuf output already and is
    not self-heating. Three attempts are recorded in the Acquisition attempts document, and the
    row stays open.
+
+Layout off the manufacturing grid
+   The first layout pass placed some shapes at coordinates that were not multiples of 5 nm,
+   and the kit's DRC deck flagged them. The layout script now rounds every coordinate to the
+   5 nm grid before drawing.
+
+Driver wiring grew with the layout passes
+   Moving the array drivers beside the axis cut each driver-base link from about 95 um to
+   31 um, but only took inp and inn from 17.5 to 15.7 fF, because the input plates had to
+   widen for Q7's 6 mA. The drivers' emitter nets grew from 18.9 to 30.5 fF, and with the
+   wider switches to 32.8 fF, and bit 3's far plates from 15.7 to 18.8 fF. The droop row is
+   met with this wiring, but the far plates and the driver nets stay the place to look first
+   if the droop rises again.

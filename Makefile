@@ -10,7 +10,7 @@ CORNER ?= tt
 SIM = run() { $(SIGNOFF) sim signoff/ronhold.toml "$$@" > build/sim.log 2>&1; code=$$?; cat build/sim.log; \
 	  ! grep -q "not measured" build/sim.log && test $$code -le 1; }; mkdir -p build && run
 
-.PHONY: test pytest signoff layout layout-png main sim sfdr-long trim read-delay crossed clean
+.PHONY: test pytest signoff layout layout-png main sim sfdr-long trim read-delay crossed spectra plots clean
 
 # what CI runs: the measurement tests, every sign-off configuration, then the open list
 test: pytest signoff
@@ -68,6 +68,16 @@ crossed:
 	$(SIGNOFF) sim signoff/crossed/ronhold_crossed.toml track sfdr holdft droop acq sparam noise step \
 	  --corner $(CROSSED) --samples 0 --out build/crossed > build/crossed.log 2>&1; \
 	  code=$$?; cat build/crossed.log; ! grep -q "not measured" build/crossed.log && test $$code -le 1
+
+# the model's coherent 4096-point spectra from 0.5 to 4.9 GHz at tt, into the datasheet
+spectra:
+	$(PYTHON) scripts/spectra.py
+
+# the datasheet's plots from the last whole sign-off run and make spectra;
+# RUN names that run under each plot: make plots RUN="signoff run, 2026-12-20"
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --spec build/signoff/ronhold/spec \
+	  --model build/spectra/run/spec/model/tt --run "$(RUN)"
 
 clean:
 	rm -rf build

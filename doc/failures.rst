@@ -173,3 +173,37 @@ Driver wiring grew with the layout passes
    wider switches to 32.8 fF, and bit 3's far plates from 15.7 to 18.8 fF. The droop row is
    met with this wiring, but the far plates and the driver nets stay the place to look first
    if the droop rises again.
+
+Model's two-pole fit gave a gain of 1e40
+   The fit of 1/|H|^2 as a quadratic in f^2 was solved in hertz, where f^4 reaches 1e40 and
+   the normal equations lost every digit. Frequencies are now scaled to the end of the fit
+   range, and the fit is refused when it misses the AC response by more than 0.5 dB.
+
+Model's followers showed spurs at -55 dBc
+   The model sampled its followers at the first time step after each core crossing, so the
+   sampling instant jittered by up to one 0.25 ps step in a pattern, and a 4.8 GHz full-scale
+   tone moves 1.7 mV in that time. The testbench's time grid now puts a step exactly on every
+   core crossing and interpolates the reads in between.
+
+Model's follower step went to a negative current
+   Equation (2) was solved for the hold voltage by Newton from the base voltage. On a falling
+   input the first step overshot to a collector current below zero, and the clamp that caught
+   it left wrong values. The step is now solved for the logarithm of the collector current,
+   where the residual is convex and Newton converges from one side.
+
+Model 3.6 dB short of the transistor SFDR at tt
+   The core block run first drove Q1's bases from a clean tone through 120 ohm, efdiff's
+   R_L. The fitted track-to-hold term then carried the core's loading distortion at the bases
+   as a plain resistor sees it, which differs from what efdiff's output sees by about 2 dB
+   and 24 degrees, and it summed with the buffers' static term to 48.8 dB against the
+   transistors' 52.4 dB. The core block run now has efdiff ahead of the core, driven through
+   inbuf's 65 ohm, and the model is fitted with efdiff's static curve in its own place.
+   The model bench at tt then read 1.6 dB.
+
+Model's feedthrough 5 dB above holdft
+   The first feedthrough fit came from AC runs with the clock held in hold. In that operating
+   point Q1 supplies outbuf's base current (about 11 uA), so it conducts and passes the base
+   signal to the hold node in quadrature, and code 0 read -26.6 dB against holdft's -31.8 dB
+   (a transient long hold on the same block read -31.8 dB at the trough and -31.6 dB at a zero
+   crossing). Feedthrough and droop now come from one long transient hold at each end of the
+   array, fitted as holdft fits its windows.

@@ -1,0 +1,236 @@
+ronhold datasheet
+=================
+
+ronhold is a 10 GS/s switched-emitter-follower track-and-hold for the full-rate ADC of a
+10 Gb/s multimode-fibre receiver. It takes a 300 mVpp differential input from 50 ohm per side,
+samples it on a 10 GHz differential clock with 50 ps of track and 50 ps of hold, and drives four
+comparator input pairs. It runs from 3.3 V +-5 % over -10 to 100 C and is built on IHP SG13G2,
+with npn13G2 HBTs in the signal and clock paths and sg13_hv MOS for bias and trim. Its main
+figure is SFDR near Nyquist (4.84375 GHz).
+
+The topology follows Section II of "Design Methodology for a 40-GSamples/s Track and Hold
+Amplifier in 0.18-µm SiGe BiCMOS Technology" at a quarter of that design's rate. What sets
+ronhold apart is its hold-mode feedthrough cancellation. On each side a fixed capacitor and a
+4-bit trimmed cap_cmim array, driven from the opposite side's signal, cancel the charge that
+the input couples onto the hold capacitor through the off follower's base-emitter capacitance.
+
+Block diagram
+-------------
+
+::
+
+             +-------+    +--------+    +----------------------+    +--------+
+   inp ----->| inbuf |--->| efdiff |--->| ronhold_core         |--->| outbuf |---> outp ---> 4 comparator
+   inn ----->|       |--->|        |--->|  SEF followers Q1    |--->|        |---> outn      input pairs
+             +-------+    +--------+    |  hold capacitors C_H |    +--------+
+                                        |  cancellation arrays |
+                                        |  with 4-bit trim     |
+                                        +----------------------+
+                                           ^ ckp, ckn   ^ trim0..trim3
+             +-----------------+           |            |
+   ckinp --->| ronhold_clktree |-----------+           pins
+   ckinn --->|                 |
+             +-----------------+
+
+   iref ---> ronhold_bias ---> vbn to every block and to the vbn pin
+
+ronhold_inbuf
+   A differential shunt-feedback stage with a gain near 1.5 that matches each input to 50 ohm.
+   Emitter degeneration sets its linearity, and a 100 ohm common-mode termination keeps the
+   common-mode input impedance under 150 ohm.
+
+ronhold_efdiff
+   Emitter followers, then a T-degenerated pair on one shared tail under a cascode. Its 120 ohm
+   loads (R_L) are also the hold pull-down of the switched followers. In hold the core steers
+   its tail current into them, which pulls each Q1 base down by I_T1 x R_L = 0.72 V and keeps
+   Q1 off.
+
+ronhold_core
+   On each side a follower Q1 (6 mA) tracks onto a 200 fF hold capacitor while the steering pair
+   passes its tail current, and in hold the current is steered into R_L through a cascoded HBT.
+   An array driver follows the opposite Q1 base and feeds a fixed cancellation unit and the
+   4-bit array, whose bits are switched by the trim pins through on-chip inverters.
+
+ronhold_outbuf
+   A degenerated, cascoded pair sits straight on the hold nodes, with no follower in between,
+   because the slow, cold corner has no V_BE to spare. Emitter followers then drive the
+   comparator loads.
+
+ronhold_clktree
+   The clock pins are terminated by 50 ohm to vcc. Input followers, two CML stages and
+   emitter-follower outputs bring the clock to the steering pairs.
+
+ronhold_bias
+   A diode-connected sg13_hv_nmos takes the 100 uA reference, and every tail mirrors it in
+   fingers of 100 uA. The vbn line is low-pass filtered at about 22 MHz so that the diode's
+   noise does not reach every tail at once.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 30 46
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - inp, inn
+     - input
+     - 300 mVpp differential full scale, AC-coupled
+     - Signal input, 50 ohm per side differentially. The pins set their own bias.
+   * - ckinp, ckinn
+     - input
+     - 10 GHz, 400 mVpp differential at the pins, near vcc
+     - Sampling clock, terminated on chip by 50 ohm to vcc. The core tracks while ckinp is above
+       ckinn and holds otherwise.
+   * - iref
+     - input
+     - 100 uA into the pin
+     - Reference current for every tail mirror.
+   * - trim0..trim3
+     - input
+     - 0 V or vdd (the vcc level), static
+     - Cancellation code, with trim0 as the LSB (1 unit) and trim3 as the MSB (8 units). A pin at
+       vdd selects its bit.
+   * - outp, outn
+     - output
+     - near 1.63 V under vcc
+     - Held signal to four comparator input pairs. The top level already carries 30 fF of
+       estimated wire on each output.
+   * - vbn
+     - output
+     - tail-mirror gate voltage
+     - Bias for the comparator tails, 100 uA for each 10 um sg13_hv_nmos finger at l = 0.5 um.
+   * - vcc
+     - supply
+     - 3.3 V +-5 %
+     - Positive supply.
+   * - gnd
+     - supply
+     - 0 V
+     - Ground.
+
+Operating conditions
+--------------------
+
+The design is signed off at four corners of process, supply and temperature. The slow corners
+use the kit's wcs resistors, capacitors and HBTs, and the fast corner its bcs models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 18 36
+
+   * - Corner
+     - Process
+     - vcc
+     - Temperature
+     - Resistors, capacitors, HBTs
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 3.135 V
+     - -10 C
+     - wcs
+   * - slow_hot
+     - ss
+     - 3.135 V
+     - 100 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 3.465 V
+     - 100 C
+     - bcs
+
+Mismatch is run at tt with fixed seeds (5 samples for SFDR and 10 for feedthrough). The droop
+row is always taken at 100 C.
+
+Every testbench drives and loads the IP as listed below, and the datasheet figures assume the
+same conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Signal
+     - Testbench condition
+   * - Clock
+     - 10 GHz trapezoid with 50 % duty and 20 ps edges, from 50 ohm per side, giving 400 mVpp
+       differential at the terminated pins. The source starts at its crossing level so that
+       every steering pair starts at half current.
+   * - Input
+     - From 50 ohm per side through 1 nF. The source amplitude is set from an AC run so that the
+       pins see 300 mVpp differential. The droop and acquisition testbenches are DC-coupled at
+       the pins' own bias instead.
+   * - Reference
+     - 100 uA from vcc into iref.
+   * - Trim pins
+     - Sources at 0 V or vdd, set from the committed code.
+   * - Load
+     - Four ronhold_cmpload comparator input pairs on their own supply at vdd, with their tails
+       on vbn.
+   * - Read instant
+     - Each held sample is read 47.5 ps after the pins' track-to-hold clock crossing. The delay
+       comes from the read-delay sweep recorded in the Results document.
+
+Trim procedure
+--------------
+
+In hold the input still reaches each hold capacitor through the base-emitter capacitance of
+the off Q1. The array driver on each side follows the opposite Q1 base, which carries the
+inverted signal, so the fixed unit and the selected array bits inject a cancelling charge. An
+array unit is a 1.2 um square cap_cmim (about 2.2 fF), and the bits hold 1, 2, 4 and 8 units. A
+selected bit ties its far plates to the driver through an NMOS switch, and an unselected bit
+parks them at vcc. The hold node therefore sees every unit at every code, and the R_L node sees
+only the driver's input, so the code is meant to move neither bandwidth nor distortion. At
+code 0 only the fixed units cancel.
+
+The code is chosen once, at the typical corner, by ``make trim``. It runs ``scripts/trim.py``,
+which simulates the holdft testbench at tt without mismatch for all 16 codes and keeps the code
+with the least hold-mode feedthrough. The script stops with an error if any code gives no
+feedthrough figure. It writes the chosen code into ``benches/trim_code.inc``, which is committed,
+prints the feedthrough and residual phase of every code, and writes the sweep into the Results
+document under Trim sweep. Every testbench then uses that code at every corner and mismatch
+sample.
+
+The code is a static pin setting. The IP holds no register and no logic for it, so each pin is
+tied to gnd or vcc, or driven from a static register outside the IP. For example, the
+committed code 3 puts trim0 and trim1 at vdd and trim2 and trim3 at 0 V.
+
+.. feedthrough table goes here
+
+Results
+-------
+
+.. results table goes here
+
+Behavioural model
+-----------------
+
+.. model section goes here
+
+Layout
+------
+
+The drawn block is ronhold_core, with its followers, steering pairs and cascodes, tails, array
+drivers, hold capacitors and both cancellation arrays. ``layout/ronhold_core.py`` draws it with
+klayout.db from the kit's PCells. One half is drawn once and placed twice, mirrored about a
+vertical axis, and the cross-coupled driver wiring crosses that axis on the same layers from
+both sides. The hold capacitor and array of each half sit in a grid inside a ring of dummy
+cap_cmim units whose plates are both tied to gnd. The cascode bias, the shared collector
+capacitor and the trim buffers sit in a column on the axis.
+
+The core sign-off run recorded in the Results document gives an area of 146.8 um x 58.9 um,
+zero DRC errors in the kit's deck, an LVS match of 91 devices and 13 ports, and 730 fF of
+extracted wiring. In the whole-IP sign-off every testbench simulates this core extracted with
+capacitance only, and the other blocks from their schematics with estimated wire loads.
+
+.. image:: ronhold_core_layout.png
+   :width: 100%
+   :alt: Layout of ronhold_core, two mirrored halves about a vertical axis

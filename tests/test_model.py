@@ -1,0 +1,245 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from ronhold import model, modelbench
+
+TONE = 4.84375e9
+OMEGA = 2 * math.pi * TONE
+
+
+# track response
+
+def two_pole_response(freq, gain, f0, q):
+    ratio = freq / f0
+    return gain / (1 - ratio ** 2 + 1j * ratio / q)
+
+
+def test_two_pole_recovers_gain_frequency_and_q():
+    freq = np.logspace(7, np.log10(60e9), 160)
+    response = two_pole_response(freq, -1.6, 20e9, 0.68) * np.exp(-2j * np.pi * freq * 5e-12)
+    fit = model.two_pole(freq, response, 15e9)
+    assert fit["gain"] == pytest.approx(1.6, rel=1e-6)
+    assert fit["f0_hz"] == pytest.approx(20e9, rel=1e-6)
+    assert fit["q_factor"] == pytest.approx(0.68, rel=1e-6)
+
+
+def test_two_pole_bandwidth_of_a_butterworth_is_f0():
+    assert model.bandwidth_hz(20e9, 1 / math.sqrt(2)) == pytest.approx(20e9)
+
+
+def test_two_pole_refuses_a_response_that_rises():
+    freq = np.logspace(7, 10, 40)
+    with pytest.raises(model.ModelError, match="two-pole"):
+        model.two_pole(freq, 1 + freq / 1e9, 1e10)
+
+
+def test_two_pole_refuses_falling_frequencies():
+    freq = np.logspace(10, 7, 40)
+    with pytest.raises(model.ModelError, match="do not rise"):
+        model.two_pole(freq, np.ones(40), 1e10)
+
+
+# static curves
+
+def test_static_curve_recovers_coefficients_and_hd3():
+    x = np.linspace(-0.22, 0.22, 221)
+    y = 0.3 - 1.64 * x + 0.456 * x ** 3 + 1.34 * x ** 5
+    coefficients = model.static_curve(x, y, 0.2)
+    assert coefficients == pytest.approx([-1.64, 0, 0.456, 0, 1.34], abs=1e-9)
+
+    # third harmonic of a 0.15 V sine through the curve, from the sampled sine itself
+    theta = 2 * np.pi * np.arange(64) / 64
+    out = np.polynomial.polynomial.polyval(0.15 * np.cos(theta), [0] + coefficients)
+    spectrum = np.abs(np.fft.rfft(out))
+    expected = 20 * math.log10(spectrum[3] / spectrum[1])
+    assert model.curve_hd3_db(coefficients, 0.15) == pytest.approx(expected, abs=1e-6)
+
+
+def test_static_curve_needs_the_span():
+    x = np.linspace(-0.1, 0.1, 101)
+    with pytest.raises(model.ModelError, match="does not cover"):
+        model.static_curve(x, x, 0.2)
+
+
+# followers
+
+def test_tail_current_and_a_halved_tail():
+    assert model.tail_current(6.3e-3, 0.07e-3) == pytest.approx(6.23e-3)
+    assert model.tail_current(3.15e-3 + 0.035e-3, 0.035e-3) == pytest.approx(3.15e-3)
+    with pytest.raises(model.ModelError, match="I_T1"):
+        model.tail_current(0.07e-3, 0.07e-3)
+
+
+def test_hold_capacitance_and_a_halved_capacitor():
+    freq = np.array([1e9, 2e9, 3e9])
+    impedance = 1 / (1e-6 + 2j * np.pi * freq * 315e-15)
+    assert model.hold_capacitance(freq, impedance) == pytest.approx(315e-15, rel=1e-9)
+    assert model.hold_capacitance(freq, 2 * impedance) == pytest.approx(157.5e-15, rel=1e-9)
+
+
+def test_hold_capacitance_refuses_an_inductive_node():
+    freq = np.array([1e9, 2e9])
+    with pytest.raises(model.ModelError, match="capacitive"):
+        model.hold_capacitance(freq, 2j * np.pi * freq * 1e-9)
+
+
+def test_equation4_against_a_hand_computed_value():
+    # f_in 4.84375 GHz, A 0.118 V, C_H 315 fF, I_T1 6.2 mA, 27 C:
+    # V_T = 1.380649e-23 * 300.15 / 1.602176634e-19 = 25.866 mV
+    # i_CH = 2 pi * 4.84375e9 * 0.118 * 315e-15 = 1.13124 mA
+    # D = 0.025866 * 1.13124e-3^3 / (12 * 6.2e-3^2 * (0.118 * 6.2e-3 / 2 + 0.025866 * 1.13124e-3))
+    #   = 3.7444e-11 / (4.6128e-4 * 3.9506e-4) = 2.0547e-4
+    value = model.equation4_hd3(4.84375e9, 0.118, 315e-15, 6.2e-3, 27)
+    assert value == pytest.approx(2.0547e-4, rel=1e-3)
+
+    # a doubled C_H or a halved I_T1 moves the term by well over 10 dB
+    for doubled in (model.equation4_hd3(4.84375e9, 0.118, 630e-15, 6.2e-3, 27),
+                    model.equation4_hd3(4.84375e9, 0.118, 315e-15, 3.1e-3, 27)):
+        assert 20 * math.log10(doubled / value) > 10
+
+
+# track-to-hold term
+
+def synthetic_samples(gain=0.985, aperture=-0.14, k2=0.0, k3=-0.06, ks=0.58, count=32):
+    times = 50e-12 + 100e-12 * np.arange(count)
+    x = 0.236 * np.cos(OMEGA * times + 0.3)
+    slope = -0.236 * OMEGA * np.sin(OMEGA * times + 0.3)
+    held = gain * x + aperture * slope / OMEGA + k2 * x ** 2 + k3 * x ** 3 + ks * x ** 2 * slope / OMEGA + 0.01
+    return x, slope, held
+
+
+def test_track_to_hold_recovers_its_terms():
+    x, slope, held = synthetic_samples()
+    fit = model.track_to_hold(x, slope, held, OMEGA)
+    assert fit["t2h_gain"] == pytest.approx(0.985, rel=1e-6)
+    assert fit["t2h_slope"] == pytest.approx(-0.14, rel=1e-6)
+    assert fit["t2h_k3"] == pytest.approx(-0.06, rel=1e-5)
+    assert fit["t2h_ks"] == pytest.approx(0.58, rel=1e-6)
+    assert fit["t2h_residual_v"] < 1e-12
+
+
+def test_track_to_hold_sees_a_doubled_term():
+    single = model.track_to_hold(*synthetic_samples(), OMEGA)
+    double = model.track_to_hold(*synthetic_samples(k3=-0.12, ks=1.16), OMEGA)
+    change = model.track_to_hold_hd3_db(double, 0.236) - model.track_to_hold_hd3_db(single, 0.236)
+    assert change == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_track_to_hold_refuses_too_few_samples():
+    x, slope, held = synthetic_samples(count=8)
+    with pytest.raises(model.ModelError, match="at least 12"):
+        model.track_to_hold(x, slope, held, OMEGA)
+
+
+def test_track_to_hold_refuses_a_garbled_record():
+    x, slope, held = synthetic_samples()
+    held[5] = np.nan
+    with pytest.raises(model.ModelError, match="NaN"):
+        model.track_to_hold(x, slope, held, OMEGA)
+
+
+# hold
+
+def test_feedthrough_line():
+    codes = np.array([0, 5, 10, 15])
+    ratios = (0.037 - 0.028j) + codes * (-0.006 + 0.0035j)
+    line = model.feedthrough_line(codes, ratios)
+    assert line["ft0_re"] == pytest.approx(0.037)
+    assert line["ft1_im"] == pytest.approx(0.0035)
+    assert model.feedthrough_db(line, 0) == pytest.approx(20 * math.log10(abs(0.037 - 0.028j)))
+
+
+def test_feedthrough_needs_two_codes():
+    with pytest.raises(model.ModelError, match="two different codes"):
+        model.feedthrough_line([3, 3], [0.01, 0.02])
+
+
+def test_droop_rate_and_noise():
+    assert model.droop_rate(-2e6, 0.2) == pytest.approx(1e7)
+    with pytest.raises(model.ModelError, match="non-zero"):
+        model.droop_rate(-2e6, 0.0)
+    assert model.noise_at_hold(320, -1.6) == pytest.approx(512e-6)
+
+
+# block results read by the bench
+
+def test_missing_block_result_fails_clearly(tmp_path):
+    with pytest.raises(ValueError, match="missing or unreadable raw file .*model_static.raw"):
+        modelbench.track_results(tmp_path)
+
+
+def test_garbled_block_result_fails_clearly(tmp_path):
+    (tmp_path / "model_static.raw").write_text("Title: garbled\nNo. Variables: x\n")
+    with pytest.raises(ValueError):
+        modelbench.track_results(tmp_path)
+
+
+def test_core_currents_line():
+    assert modelbench.currents("x\nmodel_core_currents 0.0063 7.4E-05\n") == (0.0063, 7.4e-05)
+    with pytest.raises(modelbench.BenchError, match="0 model_core_currents lines"):
+        modelbench.currents("the core run stopped early\n")
+    with pytest.raises(modelbench.BenchError, match="not numbers"):
+        modelbench.currents("model_core_currents 0.0063 nan(ind)\n")
+
+
+def test_bench_without_signoff_says_so(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert modelbench.main(["--fit-only"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_inline_drops_the_cells_that_signoff_supplies(tmp_path):
+    (tmp_path / "block.spice").write_text(".subckt block a b\nR1 a b 1\n.ends block\n")
+    (tmp_path / "top.spice").write_text("* top\n.include block.spice\n.subckt top a\nxb a 0 block\n.ends top\n")
+    (tmp_path / "deck.sp").write_text("* deck\n.include top.spice\nxt n top\n.end\n")
+    lines = modelbench.inline(tmp_path / "deck.sp", {"block"})
+    assert not any("R1" in line for line in lines)
+    assert ".subckt top a" in lines
+
+
+# the model in Icarus
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
+
+
+def linear_parameters():
+    parameters = {"f0_hz": 20e9, "q_factor": 0.7, "temp_c": 27.0, "c_hold_f": 1e-18, "i_tail_a": 6e-3,
+                  "omega_fit": OMEGA, "trim_code": 3, "droop_rate": 0.0, "noise_v": 0.0, "seed": 1,
+                  "t2h_gain": 1.0, "t2h_slope": 0.0, "t2h_k2": 0.0, "t2h_k3": 0.0, "t2h_ks": 0.0,
+                  "ft0_re": 0.0, "ft0_im": 0.0, "ft1_re": 0.0, "ft1_im": 0.0}
+    for block in ("inbuf", "efdiff", "back"):
+        parameters.update({f"{block}_c1": 1.0, f"{block}_c2": 0.0, f"{block}_c3": 0.0,
+                           f"{block}_c4": 0.0, f"{block}_c5": 0.0})
+    return parameters
+
+
+def chain_stimulus():
+    return modelbench.stimulus(0.15, 50e-12, 8.7e-12, 47.5e-12, 16, 64)
+
+
+@needs_icarus
+def test_model_with_no_distortion_has_no_spur(tmp_path):
+    modelbench.compile_model(tmp_path)
+    rows = modelbench.run_model(tmp_path, "linear", linear_parameters(), chain_stimulus())
+    assert modelbench.record_sfdr(rows) > 100
+
+
+@needs_icarus
+def test_model_carries_inbufs_third_order_term(tmp_path):
+    modelbench.compile_model(tmp_path)
+    parameters = {**linear_parameters(), "inbuf_c3": -0.3, "f0_hz": 1e12}
+    rows = modelbench.run_model(tmp_path, "inbuf", parameters, chain_stimulus())
+    expected = -model.curve_hd3_db([1.0, 0.0, -0.3, 0.0, 0.0], 0.15)
+    assert modelbench.record_sfdr(rows) == pytest.approx(expected, abs=0.05)
+
+
+@needs_icarus
+def test_model_refuses_a_missing_parameter(tmp_path):
+    modelbench.compile_model(tmp_path)
+    parameters = linear_parameters()
+    del parameters["c_hold_f"]
+    with pytest.raises(modelbench.BenchError, match="c_hold_f is missing"):
+        modelbench.run_model(tmp_path, "missing", parameters, chain_stimulus())

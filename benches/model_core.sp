@@ -7,14 +7,14 @@
 .param buf_amp=0.228
 .param settle_cycles=2
 .param samples=24
-* one long hold for feedthrough and droop, its edge late enough for two tone periods of track
-.param t_edge=0.65n
+* one long hold for feedthrough and droop, its edge late enough for one settled tone period of track
+.param t_edge=0.45n
 .csparam tstop={(settle_cycles+samples)*100p+0.1n}
 .csparam ck_high={vdd+0.2}
 .csparam ck_low={vdd-0.2}
 .csparam edge_start={t_edge-10p}
 .csparam edge_stop={t_edge+10p}
-.csparam hold_stop={t_edge+0.52n}
+.csparam hold_stop={t_edge+0.32n}
 * the clock's repeat restarts after its last point, so that point lies beyond the run
 .csparam beyond={t_edge+1n}
 .include core_dut.inc

@@ -203,17 +203,58 @@ The code is a static pin setting. The IP holds no register and no logic for it, 
 tied to gnd or vcc, or driven from a static register outside the IP. For example, the
 committed code 3 puts trim0 and trim1 at vdd and trim2 and trim3 at 0 V.
 
-.. feedthrough table goes here
+.. feedthrough table begins (written by scripts/results_table.py)
+.. feedthrough table ends
 
 Results
 -------
 
-.. results table goes here
+.. results table begins (written by scripts/results_table.py)
+.. results table ends
 
 Behavioural model
 -----------------
 
-.. model section goes here
+The model is ``model/ronhold.sv``, a real-number SystemVerilog module run in Icarus Verilog,
+with its testbench in ``model/ronhold_tb.sv``. It carries long records that the transistors
+cannot, such as the spectra below. Each stage is a few lines with its equation beside it:
+
+* inbuf's and efdiff's static curves, fifth-order polynomials fitted from a DC sweep of the
+  whole chain with the clock held in track, then a two-pole track response
+  (f0 and Q, fitted to the AC response from the pins to Q1's bases up to 14.5 GHz);
+* the switched emitter followers, one per side, as equation (2) of the reference paper,
+  v_h = v_b - V_T ln(1 + i_CH / I_T1) with i_CH = C_H dv_h/dt, solved at every 0.5 ps step.
+  I_T1 is read from the core block's operating points (the current that the bases lose in hold
+  through the cascode) and C_H is the whole hold-node capacitance from an AC run in hold;
+* a track-to-hold term at each sampling instant,
+  held = g x + s x' + k2 x^2 + k3 x^3 + ks x^2 x', with x' the slope over 2 pi 4.84375 GHz,
+  fitted to the held values of a clocked run of the core block behind efdiff;
+* in hold, droop as a fixed fraction per second of the held value, and feedthrough of the bases'
+  movement as a line in trim code, both fitted from one long transient hold at codes 0 and 15;
+* seeded Gaussian noise on each held value, sized from the noise bench's input-referred
+  figure times the gain to the hold nodes;
+* outbuf's static curve from the same DC sweep.
+
+The model bench (``model`` in the sign-off configuration) runs these block simulations through
+the sign-off netlist at its corner, with the core extracted, fits the parameters, runs the model
+on the same coherent 64-sample record as ``sfdr``, and simulates that transistor record again.
+The model's SFDR is taken with its noise term off, because the transistor record has no device
+noise. Equation (4) of the reference paper, the closed form of equation (2) for a sine, is
+printed beside the fitted terms from the same I_T1 and C_H. It reads about 5 dB above the third
+harmonic that the model's own followers give on the same sine. Both lie some 17 dB or more
+below the track-to-hold term, so neither sets the SFDR.
+
+.. model table begins (written by scripts/results_table.py)
+.. model table ends
+
+Spectra
+~~~~~~~
+
+``make spectra`` fits the model at tt with the model bench and runs coherent 4096-point records
+from 0.5 to 4.9 GHz at full scale.
+
+.. model spectra table begins (written by scripts/spectra.py)
+.. model spectra table ends
 
 Layout
 ------

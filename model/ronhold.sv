@@ -139,13 +139,16 @@ module ronhold_model;
   // z = ln(I_C / I_T1), where the residual is convex and increasing and Newton cannot overshoot
   // into a negative collector current.
   function automatic real follower(input real vb, input real vh_previous);
-    real z, per_volt, residual, slope;
+    real z, step, per_volt, residual, slope;
+    integer iteration;
     per_volt = c_hold_f / (dt * i_tail_a);
     z = 0;
-    repeat (12) begin
+    step = 1;
+    for (iteration = 0; iteration < 20 && (step > 1e-12 || step < -1e-12); iteration = iteration + 1) begin
       residual = ($exp(z) - 1.0) / per_volt + vt * z + vh_previous - vb;
       slope = $exp(z) / per_volt + vt;
-      z = z - residual / slope;
+      step = residual / slope;
+      z = z - step;
       if (z < -30.0) z = -30.0;
     end
     return vh_previous + ($exp(z) - 1.0) / per_volt;

@@ -41,13 +41,13 @@ CORE_SETTLE = 2
 CORE_SAMPLES = 24
 # The core block's held value is read in the middle of its hold phase.
 CORE_READ_PS = 25.0
-# windows of the long hold, as in holdft
+# windows of the long hold, placed as in holdft but one tone period long
 FT_CODES = (0, 15)
 FT_TRACK_GAP_PS = post.FT_TRACK_GAP_PS
 FT_HOLD_GAP_PS = post.FT_HOLD_GAP_PS
-FT_SPAN = post.FT_PERIODS / TONE_HZ
+FT_SPAN = 1 / TONE_HZ
 
-STEP_S = 0.25e-12
+STEP_S = 0.5e-12
 NOISE_SEED = 1
 
 

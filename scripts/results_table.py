@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Write the README's results table from the last `signoff run signoff/ronhold.toml`."""
+"""Write the results tables of the README and the datasheet from the last `signoff run signoff/ronhold.toml`."""
 
 import csv
 import datetime
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -16,9 +17,25 @@ REPORT = ROOT / "build" / "signoff" / "ronhold" / "report.json"
 VALUES = ROOT / "build" / "signoff" / "ronhold" / "spec" / "values.csv"
 LIMITS = ROOT / "signoff" / "ronhold.limits.toml"
 CONFIG = ROOT / "signoff" / "ronhold.toml"
+SPEC = ROOT / "build" / "signoff" / "ronhold" / "spec"
 README = ROOT / "README.md"
+DATASHEET = ROOT / "doc" / "datasheet.rst"
 BEGIN = "<!-- results table begins: written by scripts/results_table.py -->"
 END = "<!-- results table ends -->"
+SHEET_BEGIN = ".. {} table begins (written by scripts/results_table.py)"
+SHEET_END = ".. {} table ends"
+
+# the model bench's figures in the datasheet, with their headings
+MODEL_FIGURES = (("model_sfdr_db", "Model SFDR dB"), ("sfdr_db", "Transistor SFDR dB"),
+                 ("sfdr_error_db", "Difference dB"), ("model_sfdr_noise_db", "Model SFDR, noise on, dB"),
+                 ("track_bw_ghz", "Two-pole bandwidth GHz"), ("track_q", "Two-pole Q"),
+                 ("inbuf_hd3_db", "inbuf HD3 dBc"), ("efdiff_hd3_db", "efdiff HD3 dBc"),
+                 ("outbuf_hd3_db", "outbuf HD3 dBc"), ("i_tail_ma", "I_T1 mA"), ("c_hold_ff", "C_H fF"),
+                 ("equation4_hd3_db", "Equation (4) HD3 dBc"), ("followers_hd3_db", "Followers HD3 dBc"),
+                 ("t2h_hd3_db", "Track-to-hold HD3 dBc"), ("ft_code0_db", "Feedthrough, code 0, dB"),
+                 ("ft_trimmed_db", "Feedthrough line at the code, dB"),
+                 ("ft_code15_db", "Feedthrough, code 15, dB"), ("droop_model_mv", "Droop mV in 50 ps"),
+                 ("noise_hold_uv", "Held noise uV rms"))
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
 
@@ -83,14 +100,76 @@ def table(report):
     return "\n".join(lines)
 
 
+def rst_table(header, body):
+    widths = [max(len(str(line[column])) for line in [header] + body) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+
+    def line(cells):
+        return " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule] + [line(cells) for cells in body] + [rule])
+
+
+def run_line(report):
+    made = datetime.datetime.fromtimestamp(REPORT.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
+    return f"`signoff run signoff/ronhold.toml` (signoff {report['version']}) on {made}, verdict {report['verdict']}"
+
+
+def sheet_results(report):
+    found = figures()
+    body = []
+    for row in rows():
+        values = found.get(row["name"], {})
+        source = "model and extracted core" if row["name"] == "model" else "extracted core"
+        body.append([row["name"], limit(row)] + [cell(values.get(corner, []), row) or "-"
+                                                 for corner in (*CORNERS, "mismatch")]
+                    + [status(report, row["name"], row.get("stretch")), source])
+    return ("From " + run_line(report) + ". Every transistor figure runs with ronhold_core drawn and "
+            "extracted (capacitance only) and the other blocks from their schematics with estimated wire "
+            "loads. Mismatch runs are at tt with fixed seeds.\n\n"
+            + rst_table(["Row", "Limit", *CORNERS, "Mismatch", "Status", "Source"], body))
+
+
+def printed(bench, corner, name):
+    """A figure that a bench printed at one corner, from its run log."""
+    log = SPEC / bench / corner / "run.log"
+    found = re.findall(rf"^{name} = (\S+)$", log.read_text(), re.M) if log.is_file() else []
+    if len(found) != 1:
+        raise MarkerError(f"{log} gives {len(found)} values of {name}, one expected")
+    return float(found[0])
+
+
+def sheet_feedthrough(report):
+    body = [[corner, f"{printed('holdft', corner, 'ft_untrimmed_db'):.1f}",
+             f"{printed('holdft', corner, 'ft_db'):.1f}"] for corner in CORNERS]
+    return ("Hold-mode feedthrough of a full-scale 4.84375 GHz tone at the outputs, from the holdft bench of "
+            + run_line(report) + ", with the core extracted.\n\n"
+            + rst_table(["Corner", "Code 0 dB", "Committed code dB"], body))
+
+
+def sheet_model(report):
+    records = {}
+    for corner in CORNERS:
+        path = SPEC / "model" / corner / "model_parameters.json"
+        if not path.is_file():
+            raise MarkerError(f"{path} is missing")
+        records[corner] = json.loads(path.read_text())["figures"]
+    body = [[heading] + [f"{records[corner][name]:.4g}" for corner in CORNERS] for name, heading in MODEL_FIGURES]
+    return ("The model bench of " + run_line(report) + ", at every corner with the core extracted. The "
+            "HD3 figures are at full scale and 4.84375 GHz, each for its block alone.\n\n"
+            + rst_table(["Figure", *CORNERS], body))
+
+
 def main():
-    for path in (REPORT, VALUES, LIMITS, CONFIG, README):
+    for path in (REPORT, VALUES, LIMITS, CONFIG, README, DATASHEET):
         if not path.is_file():
             print(f"results_table: {path} is missing; run `signoff run signoff/ronhold.toml` first", file=sys.stderr)
             return 1
     report = json.loads(REPORT.read_text())
     try:
         replace_between(README, BEGIN, END, table(report))
+        for name, body in (("results", sheet_results), ("feedthrough", sheet_feedthrough), ("model", sheet_model)):
+            replace_between(DATASHEET, SHEET_BEGIN.format(name), SHEET_END.format(name), body(report))
     except MarkerError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -86,7 +86,17 @@ read delay that every bench uses. `make layout` draws the core into `build/gds/`
 crossings beyond the locked corners (fast and cold, slow at high supply, passives against
 transistors), outside CI.
 
-Python 3 with numpy runs the measurements; the tests also need pytest (`.ci/run` installs both).
+The behavioural model (`model/ronhold.sv`, real-number SystemVerilog for Icarus Verilog) takes its
+parameters from block simulations at each corner. Its bench, `model`, is part of the sign-off
+run: it simulates the blocks, fits the model, runs it on the sfdr record and simulates the
+transistor record again, and the model row holds the two SFDR figures within 3 dB. `make
+spectra` fits the model at tt and writes its coherent 4096-point spectra from 0.5 to 4.9 GHz
+into the datasheet. `make plots RUN="..."` draws the datasheet's plots from the last whole
+sign-off run and the spectra.
+
+Python 3 with numpy runs the measurements and the model's fit; the tests also need pytest
+(`.ci/run` installs both). `make spectra` and `make plots` also need matplotlib, which CI does
+not use.
 
 ## Ports
 
@@ -109,6 +119,7 @@ Python 3 with numpy runs the measurements; the tests also need pytest (`.ci/run`
 | ronhold | the measurements, one function a figure, run after each bench |
 | tests | pytest cases on synthetic waveforms, and the planted faults |
 | layout | the drawn core (`ronhold_core.py`, klayout.db and the kit's PCells) and its picture |
-| scripts | the trim and read-delay sweeps and the README table |
+| model | the real-number model and its testbench |
+| scripts | the trim and read-delay sweeps, the model spectra, the datasheet's plots and the results tables |
 | signoff | the sign-off configurations, the locked limits and the open list; `crossed/` holds the crossed corners, which CI does not run |
-| doc | the design review, failures met, results and attempts on missed rows |
+| doc | the datasheet, the design review, failures met, results and attempts on missed rows |

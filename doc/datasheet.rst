@@ -204,13 +204,62 @@ tied to gnd or vcc, or driven from a static register outside the IP. For example
 committed code 3 puts trim0 and trim1 at vdd and trim2 and trim3 at 0 V.
 
 .. feedthrough table begins (written by scripts/results_table.py)
+Hold-mode feedthrough of a full-scale 4.84375 GHz tone at the outputs, from the holdft bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN, with the core extracted.
+
+========= ========= =================
+Corner    Code 0 dB Committed code dB
+========= ========= =================
+tt        -31.8     -43.0
+slow_cold -31.1     -39.8
+slow_hot  -31.4     -36.6
+fast_hot  -32.9     -43.2
+========= ========= =================
 .. feedthrough table ends
+
+The plot below sets the transient sweep of ``make trim`` at tt beside the model's feedthrough
+line at the same corner. The model's line passes through its two long-hold runs at codes 0 and
+15, so it is a first-order description between them, and the holdft row judges the circuit
+itself.
+
+.. image:: datasheet_trim.png
+   :alt: Feedthrough against trim code at tt, the trim sweep and the model's line
 
 Results
 -------
 
 .. results table begins (written by scripts/results_table.py)
+From `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN. Every transistor figure runs with ronhold_core drawn and extracted (capacitance only) and the other blocks from their schematics with estimated wire loads. Mismatch runs are at tt with fixed seeds.
+
+==================== ========= ====== ========= ======== ======== ==================== =================== ========================
+Row                  Limit     tt     slow_cold slow_hot fast_hot Mismatch             Status              Source
+==================== ========= ====== ========= ======== ======== ==================== =================== ========================
+function_tt          >= 30 dB  50.11  -         -        -        -                    met                 extracted core
+function             >= 30 dB  50.11  50.28     47.77    47.08    -                    met                 extracted core
+track_bw             >= 12 GHz 19.65  16.69     15.18    22.45    -                    met                 extracted core
+sfdr                 >= 38 dB  52.43  55.91     53.49    47.17    -                    met                 extracted core
+sfdr_mismatch        >= 38 dB  -      -         -        -        46.24 (worst of 5)   met                 extracted core
+holdft               <= -34 dB -43.02 -39.83    -36.61   -43.19   -                    met                 extracted core
+holdft_mismatch      <= -34 dB -      -         -        -        -39.24 (worst of 10) met                 extracted core
+droop                <= 3 mV   1.792  0.07992   0.07992  0.3507   -                    met                 extracted core
+s11                  <= -10 dB -13.61 -11.89    -11.88   -15.91   -                    met                 extracted core
+noise                <= 450 uV 321.9  324.7     402.6    340.2    -                    met                 extracted core
+power                <= 350 mW 331.1  -         -        -        -                    met                 extracted core
+vce                  <= 1.5 V  -      -         -        1.404    -                    met                 extracted core
+stability            <= 15 %   0.1235 0.1048    0.1302   0.1578   -                    met                 extracted core
+model                <= 3 dB   1.643  2.161     1        0.1506   -                    met                 model and extracted core
+sfdr_stretch         >= 44 dB  52.43  55.91     53.49    47.17    -                    stretch, not gating extracted core
+track_bw_stretch     >= 16 GHz 19.65  16.69     15.18    22.45    -                    stretch, not gating extracted core
+q1_off_margin        >= 0.35 V 0.5768 0.6049    0.4873   0.5328   -                    met                 extracted core
+q1_off_margin_trough >= 0.35 V 0.53   0.5489    0.5589   0.5126   -                    met                 extracted core
+acq                  <= 1 %    0.8557 0.2641    1.315    1.11     -                    pending             extracted core
+==================== ========= ====== ========= ======== ======== ==================== =================== ========================
 .. results table ends
+
+.. image:: datasheet_track.png
+   :alt: Track-mode response at the four corners
+
+.. image:: datasheet_sfdr_spectrum.png
+   :alt: Spectrum of the 64 held samples of the transistor sfdr record at tt
 
 Behavioural model
 -----------------
@@ -245,6 +294,31 @@ harmonic that the model's own followers give on the same sine. Both lie some 17 
 below the track-to-hold term, so neither sets the SFDR.
 
 .. model table begins (written by scripts/results_table.py)
+The model bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN, at every corner with the core extracted. The HD3 figures are at full scale and 4.84375 GHz, each for its block alone.
+
+================================ ====== ========= ======== ========
+Figure                           tt     slow_cold slow_hot fast_hot
+================================ ====== ========= ======== ========
+Model SFDR dB                    50.79  53.75     52.49    47.02
+Transistor SFDR dB               52.43  55.91     53.49    47.17
+Difference dB                    1.643  2.161     1        0.1506
+Model SFDR, noise on, dB         52.87  56.18     56.34    48.74
+Two-pole bandwidth GHz           20.94  20.03     19.5     22.02
+Two-pole Q                       0.6855 0.6648    0.6553   0.7002
+inbuf HD3 dBc                    -58.05 -57.97    -56.94   -57.92
+efdiff HD3 dBc                   -67.51 -69.33    -67.59   -64.67
+outbuf HD3 dBc                   -61.55 -64.26    -64.35   -58.77
+I_T1 mA                          6.225  5.92      5.808    6.52
+C_H fF                           314.8  341.2     342      288.4
+Equation (4) HD3 dBc             -73.86 -71.66    -69      -75.77
+Followers HD3 dBc                -79.22 -77.06    -74.3    -81.09
+Track-to-hold HD3 dBc            -56.48 -59.53    -53.75   -50.66
+Feedthrough, code 0, dB          -31.73 -31.05    -31.31   -32.79
+Feedthrough line at the code, dB -36.06 -33.48    -32.84   -38.25
+Feedthrough, code 15, dB         -22.59 -23.57    -23.58   -21.93
+Droop mV in 50 ps                1.226  0.9976    2.491    1.185
+Held noise uV rms                503.2  504.7     601.6    524.5
+================================ ====== ========= ======== ========
 .. model table ends
 
 Spectra
@@ -254,7 +328,28 @@ Spectra
 from 0.5 to 4.9 GHz at full scale.
 
 .. model spectra table begins (written by scripts/spectra.py)
+Generated by scripts/spectra.py (`make spectra`) on 2026-12-20 from the model fitted by `signoff sim signoff/ronhold.toml model --corner tt --samples 0 --out build/spectra/run`: 4096 coherent samples after 16 settling cycles, full scale, read at the committed read delay. SFDR is without the noise term, and beside it with the noise term on (seed 1).
+
+========= ====== ======== ======== ======== ===============
+Tone GHz  Cycles SFDR dB  HD3 dBc  HD5 dBc  SFDR, noise dB
+========= ====== ======== ======== ======== ===============
+0.5005    205    51.4     -51.4    -85.9    51.4
+0.9009    369    51.4     -51.4    -86.0    51.3
+1.3013    533    51.3     -51.3    -86.1    51.5
+1.7017    697    51.3     -51.3    -86.2    51.2
+2.1021    861    51.2     -51.2    -86.3    51.3
+2.4976    1023   51.2     -51.2    -86.4    51.4
+2.8979    1187   51.1     -51.1    -86.6    51.0
+3.2983    1351   51.0     -51.0    -86.9    50.8
+3.6987    1515   51.0     -51.0    -87.2    50.9
+4.0991    1679   50.9     -50.9    -87.6    50.9
+4.4995    1843   50.8     -50.8    -88.2    51.0
+4.8999    2007   50.8     -50.8    -88.8    50.7
+========= ====== ======== ======== ======== ===============
 .. model spectra table ends
+
+.. image:: datasheet_model_sfdr.png
+   :alt: Model SFDR against input frequency at tt
 
 Layout
 ------

@@ -68,8 +68,9 @@ built yet are also listed in ``signoff/pending``.
      - medium
      - Buffers at -60 dBc each, the transition at -52 dBc, equation (4) at -68 dBc and HD2
        under mismatch at -50 dBc, about -44.5 dBc in all.
-     - ``sfdr`` at every corner; the per-stage HD3 of the model bench's block runs is not
-       built yet (``model_bench`` in ``signoff/pending``).
+     - ``sfdr`` at every corner, and the model bench's per-stage HD3 at every corner
+       (``inbuf_hd3_db``, ``efdiff_hd3_db``, ``outbuf_hd3_db``, ``t2h_hd3_db`` and
+       ``equation4_hd3_db``, in the datasheet's model table).
    * - 7
      - The HBTs' thermal time constant is about 5 ns, but ``sfdr`` settles for 1.6 ns; a frozen
        clock at the operating point starts one device of each pair 29 K hotter.
@@ -84,8 +85,8 @@ built yet are also listed in ``signoff/pending``.
      - medium
      - Faults are aimed at short benches (the crossed-clock fault reruns ``function_tt``
        only), and the step cap is 0.5 ps.
-     - The analysis time of each bench at tt and the whole sign-off run's time, in the Results
-       document.
+     - The analysis time of each bench at tt, the model bench's CPU time at every corner and
+       the whole sign-off run's time, in the Results document.
    * - 9
      - In hold at slow_cold a PMOS far-plate switch has about 1.35 V of gate drive against a
        body-raised threshold near 1 V, so R_on x C_par is about 40 ps and the switched units lag
@@ -104,7 +105,9 @@ built yet are also listed in ``signoff/pending``.
      - high
      - The model must carry a track-to-hold distortion term fitted from a clocked simulation of
        the core block at the same corner, and ``sfdr_error_db`` is the absolute difference.
-     - Not built yet: ``model_bench`` in ``signoff/pending`` carries the rule.
+     - The model bench fits a track-to-hold term to a clocked run of the core behind efdiff at
+       each corner, prints ``sfdr_error_db`` as the absolute difference, and the model row is
+       met at every corner (the datasheet's model table).
 
 Review of the first cut
 -----------------------

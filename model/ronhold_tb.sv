@@ -18,15 +18,6 @@ module ronhold_tb;
   real t, offset, read_time, previous_out;
   integer n, phase, steps_per_period, first_sample;
 
-  function automatic real plusarg(input string name);
-    real value;
-    if (!$value$plusargs({name, "=%f"}, value)) begin
-      $display("ronhold_tb: plusarg +%s is missing", name);
-      $fatal(1);
-    end
-    return value;
-  endfunction
-
   initial begin
     if (!$value$plusargs("mode=%s", mode)) mode = "chain";
     if (mode != "chain" && mode != "core") begin
@@ -38,15 +29,15 @@ module ronhold_tb;
       $display("ronhold_tb: plusarg +out is missing");
       $fatal(1);
     end
-    step_s = plusarg("step_s");
-    tone_hz = plusarg("tone_hz");
-    amplitude_v = plusarg("amplitude_v");
-    period_s = plusarg("period_s");
-    first_edge_s = plusarg("first_edge_s");
-    core_delay_s = plusarg("core_delay_s");
-    read_delay_s = plusarg("read_delay_s");
-    settle = $rtoi(plusarg("settle"));
-    samples = $rtoi(plusarg("samples"));
+    step_s = model.required("step_s");
+    tone_hz = model.required("tone_hz");
+    amplitude_v = model.required("amplitude_v");
+    period_s = model.required("period_s");
+    first_edge_s = model.required("first_edge_s");
+    core_delay_s = model.required("core_delay_s");
+    read_delay_s = model.required("read_delay_s");
+    settle = $rtoi(model.required("settle"));
+    samples = $rtoi(model.required("samples"));
     if (step_s <= 0 || step_s > 1e-12 || period_s < 20 * step_s || samples < 1 || settle < 0) begin
       $display("ronhold_tb: step_s must lie in (0, 1 ps], period_s over 20 steps, samples >= 1, settle >= 0");
       $fatal(1);

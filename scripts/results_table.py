@@ -20,6 +20,7 @@ CONFIG = ROOT / "signoff" / "ronhold.toml"
 SPEC = ROOT / "build" / "signoff" / "ronhold" / "spec"
 README = ROOT / "README.md"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
+RESULTS = ROOT / "doc" / "results.rst"
 BEGIN = "<!-- results table begins: written by scripts/results_table.py -->"
 END = "<!-- results table ends -->"
 SHEET_BEGIN = ".. {} table begins (written by scripts/results_table.py)"
@@ -131,8 +132,8 @@ def sheet_results(report):
 
 
 def printed(bench, corner, name):
-    """A figure that a bench printed at one corner, from its run log."""
-    log = SPEC / bench / corner / "run.log"
+    """A figure that a bench's measurement printed at one corner, from its log."""
+    log = SPEC / bench / corner / "post.log"
     found = re.findall(rf"^{name} = (\S+)$", log.read_text(), re.M) if log.is_file() else []
     if len(found) != 1:
         raise MarkerError(f"{log} gives {len(found)} values of {name}, one expected")
@@ -160,6 +161,20 @@ def sheet_model(report):
             + rst_table(["Figure", *CORNERS], body))
 
 
+def model_times(report):
+    body = []
+    for corner in CORNERS:
+        log = SPEC / "model" / corner / "command.log"
+        found = re.findall(r"^ngspice and Icarus used (\S+) CPU-minutes$", log.read_text(), re.M) \
+            if log.is_file() else []
+        if len(found) != 1:
+            raise MarkerError(f"{log} gives {len(found)} CPU times, one expected")
+        error = json.loads((SPEC / "model" / corner / "model_parameters.json").read_text())["figures"]
+        body.append([corner, found[0], f"{error['sfdr_error_db']:.2f}"])
+    return ("From " + run_line(report) + ".\n\n"
+            + rst_table(["Corner", "CPU-minutes", "sfdr_error_db"], body))
+
+
 def main():
     for path in (REPORT, VALUES, LIMITS, CONFIG, README, DATASHEET):
         if not path.is_file():
@@ -170,6 +185,8 @@ def main():
         replace_between(README, BEGIN, END, table(report))
         for name, body in (("results", sheet_results), ("feedthrough", sheet_feedthrough), ("model", sheet_model)):
             replace_between(DATASHEET, SHEET_BEGIN.format(name), SHEET_END.format(name), body(report))
+        replace_between(RESULTS, ".. model times begin (written by scripts/results_table.py)",
+                        ".. model times end", model_times(report))
     except MarkerError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -94,6 +94,11 @@ module ronhold_model;
       $display("ronhold_model: f0_hz, q_factor, c_hold_f, i_tail_a and omega_fit must be positive");
       $fatal(1);
     end
+    // RK4 on the track response stays accurate to about a tenth of a radian a step
+    if (2.0 * 3.141592653589793 * f0_hz * dt > 0.1) begin
+      $display("ronhold_model: a %g s step is too coarse for f0_hz = %g", dt, f0_hz);
+      $fatal(1);
+    end
 
     vt = BOLTZMANN * (temp_c + 273.15) / CHARGE;
     y = 0;

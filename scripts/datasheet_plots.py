@@ -94,7 +94,7 @@ def trim_plot(model_folder, source):
     fig, axes = figure("Hold-mode feedthrough at 4.84375 GHz against trim code, tt", source)
     axes.plot([code for code, _ in rows], [level for _, level in rows], "o-",
               label="holdft, transient, full scale at the trough")
-    axes.plot(codes, 20 * np.log10(line), "--", label="model line, small signal in hold")
+    axes.plot(codes, 20 * np.log10(line), "--", label="model line through its long holds")
     axes.plot(points["codes"], [20 * math.log10(math.hypot(*ratio)) for ratio in points["ratios"]], "s",
               label="model's block runs")
     axes.axhline(-34, color="0.5", linestyle=":", linewidth=1)

@@ -230,10 +230,20 @@ def test_model_with_no_distortion_has_no_spur(tmp_path):
 @needs_icarus
 def test_model_carries_inbufs_third_order_term(tmp_path):
     modelbench.compile_model(tmp_path)
-    parameters = {**linear_parameters(), "inbuf_c3": -0.3, "f0_hz": 1e12}
+    parameters = {**linear_parameters(), "inbuf_c3": -0.3, "f0_hz": 30e9}
     rows = modelbench.run_model(tmp_path, "inbuf", parameters, chain_stimulus())
-    expected = -model.curve_hd3_db([1.0, 0.0, -0.3, 0.0, 0.0], 0.15)
+
+    # the curve comes before the track response, which passes the third harmonic a little less
+    response = model.two_pole_magnitude([TONE, 3 * TONE], 1.0, 30e9, 0.7)
+    expected = -model.curve_hd3_db([1.0, 0.0, -0.3, 0.0, 0.0], 0.15) - 20 * math.log10(response[1] / response[0])
     assert modelbench.record_sfdr(rows) == pytest.approx(expected, abs=0.05)
+
+
+@needs_icarus
+def test_model_refuses_a_step_too_coarse_for_its_track_response(tmp_path):
+    modelbench.compile_model(tmp_path)
+    with pytest.raises(modelbench.BenchError, match="too coarse"):
+        modelbench.run_model(tmp_path, "coarse", {**linear_parameters(), "f0_hz": 1e12}, chain_stimulus())
 
 
 @needs_icarus

@@ -48,8 +48,10 @@ Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OP
 <!-- results table ends -->
 
 Rows marked pending are listed with their reasons in `signoff/pending`, which CI prints. The
-model row waits for the behavioural model, which is not built yet, and the project's acq row is
-missed at slow_hot and fast_hot (the Acquisition attempts document has three attempts).
+project's acq row is missed at slow_hot and fast_hot (the Acquisition attempts document has three
+attempts). The model row compares the real-number model's SFDR with the transistor record at each
+corner; the datasheet has the model's fitted figures, its spectra and the
+trim procedure.
 
 `signoff run signoff/ronhold_core.toml` holds the drawn core alone to zero DRC errors, an LVS
 match and its hold-mode feedthrough row (core_holdft), with the other blocks from their

@@ -204,6 +204,7 @@ tied to gnd or vcc, or driven from a static register outside the IP. For example
 committed code 3 puts trim0 and trim1 at vdd and trim2 and trim3 at 0 V.
 
 .. feedthrough table begins (written by scripts/results_table.py)
+
 Hold-mode feedthrough of a full-scale 4.84375 GHz tone at the outputs, from the holdft bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN, with the core extracted.
 
 ========= ========= =================
@@ -214,6 +215,7 @@ slow_cold -31.1     -39.8
 slow_hot  -31.4     -36.6
 fast_hot  -32.9     -43.2
 ========= ========= =================
+
 .. feedthrough table ends
 
 The plot below sets the transient sweep of ``make trim`` at tt beside the model's feedthrough
@@ -227,7 +229,15 @@ itself.
 Results
 -------
 
+Every row of the specification is met at every corner and under mismatch, with the drawn core
+extracted, and the model's SFDR lies within 2.2 dB of the transistors' at every corner. The
+rows below the model's are the stretch targets and the project's own. The bandwidth stretch
+target is missed at slow_hot, and the project's acq row (the first held sample after a
+full-scale step, within 1 % of its settled value) is missed at slow_hot and fast_hot. Three
+attempts on acq are recorded in the Acquisition attempts document.
+
 .. results table begins (written by scripts/results_table.py)
+
 From `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN. Every transistor figure runs with ronhold_core drawn and extracted (capacitance only) and the other blocks from their schematics with estimated wire loads. Mismatch runs are at tt with fixed seeds.
 
 ==================== ========= ====== ========= ======== ======== ==================== =================== ========================
@@ -246,13 +256,14 @@ noise                <= 450 uV 321.9  324.7     402.6    340.2    -             
 power                <= 350 mW 331.1  -         -        -        -                    met                 extracted core
 vce                  <= 1.5 V  -      -         -        1.404    -                    met                 extracted core
 stability            <= 15 %   0.1235 0.1048    0.1302   0.1578   -                    met                 extracted core
-model                <= 3 dB   1.643  2.161     1        0.1506   -                    met                 model and extracted core
+model                <= 3 dB   1.645  2.171     1.002    0.1508   -                    met                 model and extracted core
 sfdr_stretch         >= 44 dB  52.43  55.91     53.49    47.17    -                    stretch, not gating extracted core
 track_bw_stretch     >= 16 GHz 19.65  16.69     15.18    22.45    -                    stretch, not gating extracted core
 q1_off_margin        >= 0.35 V 0.5768 0.6049    0.4873   0.5328   -                    met                 extracted core
 q1_off_margin_trough >= 0.35 V 0.53   0.5489    0.5589   0.5126   -                    met                 extracted core
 acq                  <= 1 %    0.8557 0.2641    1.315    1.11     -                    pending             extracted core
 ==================== ========= ====== ========= ======== ======== ==================== =================== ========================
+
 .. results table ends
 
 .. image:: datasheet_track.png
@@ -294,15 +305,16 @@ harmonic that the model's own followers give on the same sine. Both lie some 17 
 below the track-to-hold term, so neither sets the SFDR.
 
 .. model table begins (written by scripts/results_table.py)
+
 The model bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN, at every corner with the core extracted. The HD3 figures are at full scale and 4.84375 GHz, each for its block alone.
 
 ================================ ====== ========= ======== ========
 Figure                           tt     slow_cold slow_hot fast_hot
 ================================ ====== ========= ======== ========
-Model SFDR dB                    50.79  53.75     52.49    47.02
+Model SFDR dB                    50.79  53.74     52.49    47.02
 Transistor SFDR dB               52.43  55.91     53.49    47.17
-Difference dB                    1.643  2.161     1        0.1506
-Model SFDR, noise on, dB         52.87  56.18     56.34    48.74
+Difference dB                    1.645  2.171     1.002    0.1508
+Model SFDR, noise on, dB         52.87  56.15     56.34    48.74
 Two-pole bandwidth GHz           20.94  20.03     19.5     22.02
 Two-pole Q                       0.6855 0.6648    0.6553   0.7002
 inbuf HD3 dBc                    -58.05 -57.97    -56.94   -57.92
@@ -311,14 +323,15 @@ outbuf HD3 dBc                   -61.55 -64.26    -64.35   -58.77
 I_T1 mA                          6.225  5.92      5.808    6.52
 C_H fF                           314.8  341.2     342      288.4
 Equation (4) HD3 dBc             -73.86 -71.66    -69      -75.77
-Followers HD3 dBc                -79.22 -77.06    -74.3    -81.09
+Followers HD3 dBc                -79.24 -77.08    -74.34   -81.12
 Track-to-hold HD3 dBc            -56.48 -59.53    -53.75   -50.66
-Feedthrough, code 0, dB          -31.73 -31.05    -31.31   -32.79
-Feedthrough line at the code, dB -36.06 -33.48    -32.84   -38.25
-Feedthrough, code 15, dB         -22.59 -23.57    -23.58   -21.93
-Droop mV in 50 ps                1.226  0.9976    2.491    1.185
+Feedthrough, code 0, dB          -31.72 -31.07    -31.38   -32.76
+Feedthrough line at the code, dB -35.77 -32.99    -32.56   -38.2
+Feedthrough, code 15, dB         -22.15 -22.83    -23.15   -21.79
+Droop mV in 50 ps                0.7197 -0.4343   1.716    1.129
 Held noise uV rms                503.2  504.7     601.6    524.5
 ================================ ====== ========= ======== ========
+
 .. model table ends
 
 Spectra
@@ -333,6 +346,7 @@ held-sample SNDR at 1.40625 GHz (in the results table), which counts every spur 
 residual of the fit, not the largest spur alone.
 
 .. model spectra table begins (written by scripts/spectra.py)
+
 Generated by scripts/spectra.py (`make spectra`) on 2026-12-20 from the model fitted by `signoff sim signoff/ronhold.toml model --corner tt --samples 0 --out build/spectra/run`: 4096 coherent samples after 16 settling cycles, full scale, read at the committed read delay. SFDR is without the noise term, and beside it with the noise term on (seed 1).
 
 ========= ====== ======== ======== ======== ===============
@@ -351,6 +365,7 @@ Tone GHz  Cycles SFDR dB  HD3 dBc  HD5 dBc  SFDR, noise dB
 4.4995    1843   50.8     -50.8    -88.2    51.0
 4.8999    2007   50.8     -50.8    -88.8    50.7
 ========= ====== ======== ======== ======== ===============
+
 .. model spectra table ends
 
 .. image:: datasheet_model_sfdr.png

@@ -175,7 +175,7 @@ Driver wiring grew with the layout passes
    if the droop rises again.
 
 Model's two-pole fit gave a gain of 1e40
-   The fit of 1/|H|^2 as a quadratic in f^2 was solved in hertz, where f^4 reaches 1e40 and
+   The fit of ``1/|H|^2`` as a quadratic in ``f^2`` was solved in hertz, where f^4 reaches 1e40 and
    the normal equations lost every digit. Frequencies are now scaled to the end of the fit
    range, and the fit is refused when it misses the AC response by more than 0.5 dB.
 

@@ -184,9 +184,9 @@ def main():
     try:
         replace_between(README, BEGIN, END, table(report))
         for name, body in (("results", sheet_results), ("feedthrough", sheet_feedthrough), ("model", sheet_model)):
-            replace_between(DATASHEET, SHEET_BEGIN.format(name), SHEET_END.format(name), body(report))
+            replace_between(DATASHEET, SHEET_BEGIN.format(name), SHEET_END.format(name), f"\n{body(report)}\n")
         replace_between(RESULTS, ".. model times begin (written by scripts/results_table.py)",
-                        ".. model times end", model_times(report))
+                        ".. model times end", f"\n{model_times(report)}\n")
     except MarkerError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

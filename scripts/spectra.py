@@ -102,7 +102,7 @@ def main():
         lines.append(f"{row['tone_ghz']:<9.4f} {row['cycles']:<6d} {row['sfdr_db']:<8.1f} {row['hd3_db']:<8.1f} "
                      f"{row['hd5_db']:<8.1f} {row['sfdr_noise_db']:.1f}")
     lines.append(lines[2])
-    replace_between(DATASHEET, BEGIN, END, "\n".join(lines))
+    replace_between(DATASHEET, BEGIN, END, "\n" + "\n".join(lines) + "\n")
     for line in lines:
         print(line)
     return 0

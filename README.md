@@ -37,7 +37,7 @@ it extracted.
 | power | <= 350 mW | 331.1 |  |  |  |  | met |
 | vce | <= 1.5 V |  |  |  | 1.404 |  | met |
 | stability | <= 15 % | 0.1235 | 0.1048 | 0.1302 | 0.1578 |  | met |
-| model | <= 3 dB | 1.643 | 2.161 | 1 | 0.1506 |  | met |
+| model | <= 3 dB | 1.645 | 2.171 | 1.002 | 0.1508 |  | met |
 | sfdr_stretch | >= 44 dB | 52.43 | 55.91 | 53.49 | 47.17 |  | stretch, not gating |
 | track_bw_stretch | >= 16 GHz | 19.65 | 16.69 | 15.18 | 22.45 |  | stretch, not gating |
 | q1_off_margin | >= 0.35 V | 0.5768 | 0.6049 | 0.4873 | 0.5328 |  | met |

@@ -301,8 +301,8 @@ on the same coherent 64-sample record as ``sfdr``, and simulates that transistor
 The model's SFDR is taken with its noise term off, because the transistor record has no device
 noise. Equation (4) of the reference paper, the closed form of equation (2) for a sine, is
 printed beside the fitted terms from the same I_T1 and C_H. It reads about 5 dB above the third
-harmonic that the model's own followers give on the same sine. Both lie some 17 dB or more
-below the track-to-hold term, so neither sets the SFDR.
+harmonic that the model's own followers give on the same sine. Both lie 12 dB or more below
+the track-to-hold term at every corner, so neither sets the SFDR.
 
 .. model table begins (written by scripts/results_table.py)
 

@@ -48,20 +48,23 @@ XCCAS vcas gnd cap_cmim w=20u l=20u   $ AC ground for the cascode bases
 * array drivers
 * Each driver follows the opposite Q1 base, which carries the inverted signal,
 * so the array on this side cancels the C_BE of this side's Q1.
-XQDp cdp inn drvp gnd npn13G2 Nx=2   $ 2 mA at 1 mA per Nx
-XQDn cdn inp drvn gnd npn13G2 Nx=2
+XQDp cdp inn drvp gnd npn13G2 Nx=4   $ about 3.6 mA in track, so Nx=4
+XQDn cdn inp drvn gnd npn13G2 Nx=4
 * A follower from vcc holds each driver's collector one V_BE down, so its Vce stays between
 * 0.25 V in track and 1.3 V in hold while the emitter rides the 0.72 V hold step.
 * Its base is fed through 160 ohm: a junction straight across vcc lets the operating point's
 * gmin stepping push amperes through it, and self-heating then diverges.
-XQKp vcc kp cdp gnd npn13G2 Nx=2
-XQKn vcc kn cdn gnd npn13G2 Nx=2
+XQKp vcc kp cdp gnd npn13G2 Nx=4
+XQKn vcc kn cdn gnd npn13G2 Nx=4
 XRKp vcc kp gnd rppd w=2u l=0.6u
 XRKn vcc kn gnd rppd w=2u l=0.6u
 * A resistor pulls the drivers down, because a 2 mA mirror would hang about 100 fF of
 * drain on the node and stretch the hold step's fall to some 70 ps.
-XRDp drvp gnd gnd rppd w=1u l=3.4u   $ 950 ohm, 2 mA at the track level
-XRDn drvn gnd gnd rppd w=1u l=3.4u
+* The hold step cuts the driver off until the resistor has pulled the node down, and the
+* resistor's current follows the held level, so the two drivers fall at different rates and
+* the arrays turn the step into differential droop. 560 ohm ends the cut-off early in hold.
+XRDp drvp gnd gnd rppd w=1u l=1.9u   $ 560 ohm
+XRDn drvn gnd gnd rppd w=1u l=1.9u
 
 * fixed cancellation units
 XCFp holdp drvp cap_cmim w=1.2u l=1.2u   $ with the drawn coupling, puts the typical code near 3

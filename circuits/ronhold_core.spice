@@ -7,15 +7,11 @@
 XQ1p cq inp holdp gnd npn13G2 Nx=6   $ I_T1 = 6 mA at 1 mA per Nx
 XQ1n cq inn holdn gnd npn13G2 Nx=6
 
-* shared collector drop and bleed
-* Q1 draws I_T1 in track only, so without the bleed cq climbs to 0.2 V under vcc by the end of
-* each hold phase, just when the track HBT pulls the hold node down ahead of the base. With the
-* bleed cq sits 0.22 to 0.55 V under vcc, which holds Q1's Vce under 1.38 V through that dip and
-* leaves 0.47 V at the signal's peak.
+* shared collector drop
+* Q1 draws I_T1 in track only, so cq sits 0.13 to 0.48 V under vcc over the cycle. That takes
+* Q1's Vce under 1.46 V through the hold-to-track dip, and still leaves 0.6 V at the signal's peak.
 XRQ vcc cq gnd rppd w=10u l=1.7u   $ 51 ohm
 XCQ cq gnd cap_cmim w=26u l=26u   $ 1 pF keeps the drop from following each track phase in full
-XRBp cq gnd gnd rppd w=0.5u l=7.5u   $ 4.0 k, 0.74 mA
-XRBn cq gnd gnd rppd w=0.5u l=7.5u
 
 * steering pairs
 XQ3p holdp ckp tailp gnd npn13G2 Nx=6   $ track side
@@ -36,35 +32,28 @@ XMTn tailn vbn gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60
 XCHp holdp gnd cap_cmim w=11.5u l=11.5u   $ 200 fF, about 280 fF with the array and devices
 XCHn holdn gnd cap_cmim w=11.5u l=11.5u
 
-* cascode bias near vcc - 0.76 V, a divider from vcc
-* Q7's emitter drops by the V_BE of the full I_T1 some 10 ps before the R_L node follows it down,
-* so at each track-to-hold edge Q7 sees the track level plus that V_BE. The divider's drop scales
-* with vcc and not with the resistor corner, which makes it smallest at the low supply, where
-* that V_BE is largest. Q7 peaks at 1.36 V, and its V_BC reaches +0.58 V in hold.
-XRCAS vcc vcas gnd rppd w=0.5u l=4.5u   $ 2.45 k
-XRCAB vcas gnd gnd rppd w=0.5u l=16.3u   $ 8.5 k, 300 uA
+* cascode bias at vcc - 0.75 V
+XRCAS vcc vcas gnd rppd w=1u l=14u   $ 3.75 k at 200 uA
+XMCAS vcas vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=2   $ 200 uA
 XCCAS vcas gnd cap_cmim w=20u l=20u   $ AC ground for the cascode bases
 
 * array drivers
 * Each driver follows the opposite Q1 base, which carries the inverted signal,
 * so the array on this side cancels the C_BE of this side's Q1.
-XQDp cdp inn drvp gnd npn13G2 Nx=4   $ about 3.6 mA in track, so Nx=4
-XQDn cdn inp drvn gnd npn13G2 Nx=4
+XQDp cdp inn drvp gnd npn13G2 Nx=2   $ 2 mA at 1 mA per Nx
+XQDn cdn inp drvn gnd npn13G2 Nx=2
 * A follower from vcc holds each driver's collector one V_BE down, so its Vce stays between
 * 0.25 V in track and 1.3 V in hold while the emitter rides the 0.72 V hold step.
 * Its base is fed through 160 ohm: a junction straight across vcc lets the operating point's
 * gmin stepping push amperes through it, and self-heating then diverges.
-XQKp vcc kp cdp gnd npn13G2 Nx=4
-XQKn vcc kn cdn gnd npn13G2 Nx=4
+XQKp vcc kp cdp gnd npn13G2 Nx=2
+XQKn vcc kn cdn gnd npn13G2 Nx=2
 XRKp vcc kp gnd rppd w=2u l=0.6u
 XRKn vcc kn gnd rppd w=2u l=0.6u
 * A resistor pulls the drivers down, because a 2 mA mirror would hang about 100 fF of
 * drain on the node and stretch the hold step's fall to some 70 ps.
-* The hold step cuts the driver off until the resistor has pulled the node down, and the
-* resistor's current follows the held level, so the two drivers fall at different rates and
-* the arrays turn the step into differential droop. 560 ohm ends the cut-off early in hold.
-XRDp drvp gnd gnd rppd w=1u l=1.9u   $ 560 ohm
-XRDn drvn gnd gnd rppd w=1u l=1.9u
+XRDp drvp gnd gnd rppd w=1u l=3.4u   $ 950 ohm, 2 mA at the track level
+XRDn drvn gnd gnd rppd w=1u l=3.4u
 
 * fixed cancellation units
 XCFp holdp drvp cap_cmim w=1.2u l=1.2u   $ with the drawn coupling, puts the typical code near 3

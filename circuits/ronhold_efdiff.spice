@@ -3,7 +3,7 @@
 .subckt ronhold_efdiff inp inn outp outn vbn vcc gnd
 * Operating points, slow_cold (3.135 V, -10 C) / fast_hot (3.465 V, 100 C), from the scratch op runs:
 *   inp 2.580 / 2.869, fp 1.698 / 2.086, sp 0.816 / 1.314, tail 0.430 / 0.942
-*   cdp 1.467 / 1.840, vcas 2.373 / 2.636, outp 2.691 / 3.045, cf 2.777 / 3.024
+*   cdp 1.479 / 1.851, vcas 2.378 / 2.639, outp 2.751 / 3.104, cf 2.777 / 3.024
 
 * followers
 * The shared collector drop keeps their Vce near 1.0 V (1.08 / 0.94 V).
@@ -19,23 +19,21 @@ XRPn fn gnd gnd rppd w=2u l=6.2u
 * degenerated pair, T to one shared tail
 * The tail mirror's drain capacitance sits on the common-mode node of the T.
 * The T drops 0.38 V, which leaves the tail 0.43 V at slow_cold (0.35 V needed).
-XQDp cdp fp sp gnd npn13G2 Nx=8   $ 3.8 mA, Nx=8 for a lower V_BE; Vce 0.65 / 0.53 V
+XQDp cdp fp sp gnd npn13G2 Nx=8   $ 3.8 mA, Nx=8 for a lower V_BE; Vce 0.66 / 0.54 V
 XQDn cdn fn sn gnd npn13G2 Nx=8
 XREp sp tail gnd rppd w=2u l=0.502u   $ 100 ohm, gain near 1.05 to the R_L nodes
 XREn sn tail gnd rppd w=2u l=0.502u
 XMT tail vbn gnd gnd sg13_hv_nmos w=800u l=0.5u ng=80   $ 8 mA, 0.43 / 0.94 V across it
 
 * current bleed
-* The pair runs at 3.8 mA for its linearity (HD3 about -65 dBc alone), and the bleed takes
-* only 0.3 mA of it. R_L then carries 3.5 mA, so the Q1 bases sit about 0.43 V under vcc in
-* track. The core's array drivers get that drop less the signal as Vce in track, and with a
-* larger bleed they saturate there at -10 C with the bcs R_L.
-XRBp vcc cdp gnd rppd w=1u l=21.3u   $ 5.6 k, 0.3 mA
-XRBn vcc cdn gnd rppd w=1u l=21.3u
+* The pair runs at 3.8 mA for its linearity (HD3 about -65 dBc alone), while R_L must
+* carry only 3 mA to keep the Q1 bases at vcc - 0.37 V. The bleed supplies the difference.
+XRBp vcc cdp gnd rppd w=1u l=7.8u   $ 2.1 k, 0.8 mA
+XRBn vcc cdn gnd rppd w=1u l=7.8u
 
 * cascodes, crossed as before
-* The cascode takes the hold step. Its Vce spans 0.32 to 1.32 V at tt, slow_cold and fast_hot,
-* and its V_BC reaches +0.61 V in hold at slow_cold. The pair's Vce stays between 0.40 and 0.78 V.
+* The cascode takes the hold step. Its Vce spans 0.31 to 1.38 V over the corners, and its
+* V_BC reaches +0.55 V in hold at slow_cold. The pair's Vce stays between 0.41 and 0.79 V.
 XQCp outn vcas cdp gnd npn13G2 Nx=4
 XQCn outp vcas cdn gnd npn13G2 Nx=4
 

@@ -176,10 +176,8 @@ themselves (row 22). Each row below is now covered by the test or run that it na
        the 1.4 V design budget.
      - low
      - A shared 51 ohm collector drop for the Q1 pair, bypassed by 1 pF, which cq follows
-       only in part over the cycle. That left the hold-side cascode Q7 at 1.55 to 1.64 V off the
-       locked corner, and Q1 itself at up to 1.44 V. The cascode bias now comes from a divider
-       from vcc, and a 4 k bleed on each half of cq keeps cq down through the hold-to-track dip
-       (the Vce budget attempts document).
+       only in part over the cycle. The worst device is now the hold-side cascode Q7, at 1.55 to
+       1.64 V off the locked corner, which stays listed in ``signoff/pending``.
      - ``sfdr`` prints ``vce_max_v`` and the worst device at every corner.
    * - 17
      - With the followers back and collector resistors on the pair, the pair's Vce had to

@@ -208,19 +208,14 @@ Model's feedthrough 5 dB above holdft
    crossing). Feedthrough and droop now come from one long transient hold at each end of the
    array, fitted as holdft fits its windows.
 
-Hold-side cascode and Q1 over the 1.4 V budget
-   Q7 reached 1.55 to 1.64 V of Vce off the locked corner, 4 to 6 ps after each track-to-hold
-   crossing. When Q5 turns on, Q7's emitter drops by the difference between its keep-alive and
-   full-current V_BE within 5 ps, while its collector (the R_L node) takes some 10 ps to follow.
-   The cascode bias also sat 0.87 to 1.05 V under vcc, not 0.75 V, because its mirror drew about
-   250 uA through a wcs resistor. Q1 itself reached 1.44 V at the hold-to-track dip. The
-   cascode bias now comes from a resistor divider from vcc, and a 4 k bleed from each half of
-   cq holds cq 70 to 80 mV lower (the Vce budget attempts document).
-
-Droop of 3.3 mV at the fast, slow-passive crossings
-   The hold step pulls the Q1 bases down faster than the array drivers' emitters can follow
-   through their 950 ohm pull-downs, so the drivers switch off for the whole hold phase and
-   each emitter node discharges at a rate set by its own level. The higher driver belongs to
-   the lower hold node, which is dragged down harder, and the held difference grows. The
-   pull-downs are now 560 ohm (about 3.6 mA a driver), with the drivers and their collector
-   followers at Nx 4 (the Droop attempts at the crossed corners document).
+Fixes at the crossed corners withdrawn together
+   Three changes met their targets one at a time: a divider for the cascode bias with a bleed
+   on cq (Vce at most 1.383 V at the locked corners), stronger array drivers (droop 0.47 mV at
+   fast_hot_slow_passives) and a larger efdiff bleed resistor (SFDR 52.4 dB at
+   slow_cold_fast_passives). Landed together, the whole sign-off run of 2026-12-20 met every
+   row of the specification but the model's: the transistors' SFDR rose to 56.4 to 56.7 dB at
+   the slow corners while the model stayed near 53.5 dB (3.08 and 3.09 dB apart). In the same
+   record the inbuf output carries 2 dB less third harmonic than inbuf's static curve gives,
+   which the model takes as it is. The hold-capacitor fault was also no longer caught, because
+   holdft improved to -40.3 dB and worse at every corner. The three changes were withdrawn, and
+   each stays a recorded attempt in its attempts document.

@@ -157,12 +157,10 @@ CQ_BAR = (21.9, 24.58)
 CQ_LOW_TOP = 24.0       # Metal4 part of the bar, held clear of the input feeder
 VCC_BAR = (17.65, 19.45)
 RQ_Y = 19.5
-BLEED_Y = 20.65
 
 # drivers under XCQ's edge; each base is fed across the axis from the opposite Q1 base
 DRIVER_Y = 28.2
-QD_X = 5.0
-QK_X, QK_Y = 14.2, 36.5  # keeper above the driver, under the grid's left columns
+QD_X, QK_X = 5.0, 14.0
 FEED_X = 21.4
 FEED_Y, CROSS_A_Y, CROSS_B_Y, DRIVE_Y = 25.2, 25.82, 26.46, 27.06
 IN_END, DRIVE_END = 1.5, 3.0
@@ -189,7 +187,6 @@ DRV_X = 52.5
 # axis column: XCQ over the bias and the drivers, CCAS over the trim buffers
 XCQ_SIZE, XCQ_Y = 26.0, 5.5
 CCAS_SIZE, CCAS_Y = 20.0, 34.9
-RCAB_Y = 6.0
 VCAS_LANDING_Y = 33.65
 
 
@@ -365,16 +362,6 @@ def unit(cell, x, y, size=UNIT):
     return boxes(device, trans, "m5")[0]
 
 
-def draw_bleed(cell):
-    """RB in the gap between the vcc bar and the cq bar, from XCQ's bottom plate up to the cq bar."""
-    bleed, trans = place(cell, "rppd", {"w": "0.5u", "l": "7.5u"}, 17.0, BLEED_Y - 0.25, 90)
-    ground, collector = boxes(bleed, trans, "m1")
-    via(cell, ground.center().x, BLEED_Y, "m1", "m5")
-    x = collector.center().x
-    via(cell, x, BLEED_Y, "m1", "m2")
-    vline(cell, "m2", x, BLEED_Y, CQ_BAR[0] + 0.2, 0.4)
-
-
 def draw_grid(cell, hold_x):
     left, bottom = GRID_X, GRID_Y
     right = left + PITCH * (INTERIOR_COLUMNS + 2)
@@ -438,8 +425,8 @@ def draw_grid(cell, hold_x):
 
 
 def draw_drivers(cell):
-    qd = npn(cell, 4, QD_X, DRIVER_Y)
-    qk = npn(cell, 4, QK_X, QK_Y, flip=True)
+    qd = npn(cell, 2, QD_X, DRIVER_Y)
+    qk = npn(cell, 2, QK_X, DRIVER_Y, flip=True)
 
     # driver base from the crossing link
     base = qd["b"]
@@ -447,20 +434,19 @@ def draw_drivers(cell):
     box(cell, "m1", DRIVE_END, base.bottom, base.left + 0.1, base.top)
 
     # driver emitter: down to RD on Metal3, out to the switches on Metal4
-    # Metal3 covers only the emitter's near end, to keep the drive node light.
     emitter = qd["e"]
-    box(cell, "m3", emitter.left + 0.1, emitter.bottom + 0.15, emitter.left + 3.6, emitter.top - 0.15)
-    cut_array(cell, "v2", emitter.left + 1.85, emitter.center().y, 4, 2)
+    box(cell, "m3", emitter.left + 0.1, emitter.bottom + 0.15, emitter.right - 0.1, emitter.top - 0.15)
+    cut_array(cell, "v2", emitter.center().x, emitter.center().y, 4, 2)
     cut_array(cell, "v3", emitter.left + 1.2, emitter.center().y, 2, 2)
     box(cell, "m4", emitter.left + 0.2, emitter.bottom + 0.15, emitter.left + 2.2, DRIVE_RUN_Y + 0.4)
     hline(cell, "m4", emitter.left + 0.2, DRV_X + 0.3, DRIVE_RUN_Y, 0.5)
     via(cell, DRV_X, DRIVE_RUN_Y, "m3", "m4")
     vline(cell, "m3", DRV_X, DRIVE_RUN_Y, 36.25, 0.4)
-    drive_x = emitter.left + 3.1
+    drive_x = emitter.right - 0.6
     vline(cell, "m3", drive_x, 16.5, emitter.top - 0.15, 1.5)
 
     # RD across the drive line and the XCQ bottom plate
-    pull, pull_trans = place(cell, "rppd", {"w": "1u", "l": "1.9u"}, 9.5, 16.0, 90)
+    pull, pull_trans = place(cell, "rppd", {"w": "1u", "l": "3.4u"}, 11.0, 16.0, 90)
     heads = boxes(pull, pull_trans, "m1")
     box(cell, "m1", heads[0].left - 1.27, 15.9, heads[0].right, 17.1)
     box(cell, "m2", heads[0].left - 1.27, 15.9, heads[0].right, 17.1)
@@ -473,30 +459,29 @@ def draw_drivers(cell):
     box(cell, "m5", heads[1].left, 15.9, heads[1].right + 1.27, 17.1)
     stack(cell, ground_x, 16.5, "m1", "m5", 3, 2)
 
-    # driver collector along Metal2 and Metal3, then up on Metal2 to the keeper's emitter
+    # driver collector to the keeper's emitter on Metal2 and Metal3
     strip = qd["c"]
     box(cell, "m1", strip.left, strip.bottom, strip.right, 30.1)
     strap_vias(cell, strip, 29.68, rows=2)
-    riser = (qk["e"].left, qk["e"].left + 0.8)
-    box(cell, "m2", strip.left - 0.1, strip.bottom, riser[1], 30.1)
-    box(cell, "m3", strip.left - 0.1, strip.bottom, strip.right, 30.1)
-    for step in range(7):
-        cut_array(cell, "v2", strip.left + 0.5 + 1.1 * step, 29.66, 1, 2)
-    box(cell, "m2", riser[0], strip.bottom, riser[1], qk["e"].bottom + 0.2)
-
-    # keeper collector to the spine, with its cuts clear of the emitter riser
-    strip = qk["c"]
-    box(cell, "m1", strip.left, strip.bottom - 0.44, strip.right, strip.top)
-    clear = riser[1] + 0.6
+    link_x = 8.4
     for metal in ("m2", "m3"):
-        box(cell, metal, clear - 0.1, strip.bottom - 0.44, strip.right + 0.1, strip.top)
-    for index in range(int((strip.right - clear - 0.3) / 0.48)):
-        cut_array(cell, "v1", clear + 0.2 + 0.48 * index, strip.bottom - 0.02, 1, 2)
-    for step in range(4):
-        cut_array(cell, "v2", clear + 0.4 + 1.0 * step, strip.bottom - 0.02, 1, 2)
+        box(cell, metal, strip.left - 0.1, strip.bottom, link_x + 1.5, 30.1)
+    for step in range(5):
+        cut_array(cell, "v2", strip.left + 0.5 + 1.1 * step, 29.66, 1, 2)
+    box(cell, "m2", link_x, qk["e"].bottom, link_x + 1.5, 30.1)
+    box(cell, "m2", link_x, qk["e"].bottom, qk["e"].left + 0.2, qk["e"].top)
 
-    # keeper base fed from vcc through RK, above the keeper
-    feed, feed_trans = place(cell, "rppd", {"w": "2u", "l": "0.6u"}, 14.6, QK_Y + 4.35)
+    # keeper collector to the spine
+    strip = qk["c"]
+    box(cell, "m1", strip.left, 26.3, strip.right, strip.top)
+    strap_vias(cell, strip, 26.72, rows=2)
+    for metal in ("m2", "m3"):
+        box(cell, metal, strip.left - 0.1, 26.3, VCC_SPINE, strip.top)
+    for step in range(4):
+        cut_array(cell, "v2", strip.left + 0.5 + 1.0 * step, 26.74, 1, 2)
+
+    # keeper base fed from vcc through RK, above the pair
+    feed, feed_trans = place(cell, "rppd", {"w": "2u", "l": "0.6u"}, 14.6, 32.5)
     heads = boxes(feed, feed_trans, "m1")
     box(cell, "m1", 14.7, qk["b"].bottom + 0.05, 15.2, heads[0].top)
     box(cell, "m1", heads[1].left + 0.1, heads[1].bottom, 17.3, heads[1].top)
@@ -507,7 +492,6 @@ def draw_half(cell):
     keep_drain = draw_tail(cell)
     hold_x, in_x = draw_followers(cell, keep_drain)
     draw_supply(cell)
-    draw_bleed(cell)
     draw_grid(cell, hold_x)
     draw_drivers(cell)
     draw_switches(cell)
@@ -526,18 +510,17 @@ def draw_half(cell):
 
 
 def draw_bias(cell):
-    """Cascode bias on the axis: RCAB under XCQ, RCAS across the axis, CCAS over the trim buffers."""
-    lower, trans = place(cell, "rppd", {"w": "0.5u", "l": "16.3u"}, 8.3, RCAB_Y - 0.25, 90)
-    ground, bias = boxes(lower, trans, "m1")
-    box(cell, "m1", ground.left, BUS[1] - 0.2, ground.right, ground.top)
-    x = bias.center().x
-    cut_array(cell, "v1", x, RCAB_Y, 1, 1)
-    hline(cell, "m2", -0.2, x + 0.2, RCAB_Y, 0.4)
-    via(cell, 0, RCAB_Y, "m2", "m3")
-    vline(cell, "m3", 0, RCAB_Y, VCAS_LANDING_Y, 0.4)
+    """Cascode bias on the axis: MCAS under the vbn bar, RCAS across the axis, CCAS over the trim buffers."""
+    mirror = mos(cell, "nmosHV", 20, 0.5, 2, -1.03, 2.0)
+    for stripe in mirror["stripes"][::2]:
+        stripe_to(cell, stripe, BUS_Y)
+    drain = mirror["stripes"][1]
+    stripe_via(cell, drain, 10.0)
+    via(cell, 0, 10.0, "m2", "m3")
+    vline(cell, "m3", 0, 10.0, VCAS_LANDING_Y, 0.4)
     via(cell, 0, VCAS_Y, "m3", "m4")
 
-    resistor, trans = place(cell, "rppd", {"w": "0.5u", "l": "4.5u"}, 3.0, 14.55, 90)
+    resistor, trans = place(cell, "rppd", {"w": "1u", "l": "14u"}, 7.0, 14.3, 90)
     heads = boxes(resistor, trans, "m1")
     supply_x = -VCC_SPINE + 1.2
     for head, target in ((heads[-1], 0.0), (heads[0], supply_x)):

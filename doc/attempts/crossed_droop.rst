@@ -138,10 +138,29 @@ faster (-750 against -647 mV per 50 ps). The largest Vce printed by sfdr is 1.54
 
 The attempt was not run with function, track, acq, sparam, noise, step or model, nor at
 slow_cold or fast_hot, nor under mismatch. The vce row at fast_hot, the core's coreft row and
-the other crossings were not run either. Kept.
+the other crossings were not run either. It was kept at first.
+
+Attempt 2: attempt 1 with the other changes of the same issue
+--------------------------------------------------------------
+
+Attempt 1 was landed together with the cascode bias divider and cq bleed of the Vce budget
+attempts document and the larger efdiff bleed resistor of the SFDR attempts at the crossed
+corners document. With all three,
+``signoff sim signoff/crossed/ronhold_crossed.toml droop --corner fast_hot_slow_passives --samples 0``
+(2026-12-20) read 0.33 mV.
+
+The whole sign-off run of 2026-12-20 (``signoff run signoff/ronhold.toml``) with all three
+changes met every row of the specification but the model's, which read 3.08 dB at slow_cold and
+3.09 dB at slow_hot against 3 dB: the transistors' SFDR rose to 56.7 and 56.4 dB there while the
+model stayed near 53.5 dB. Its other figures were SFDR 51.5 to 56.7 dB (50.9 dB worst under
+mismatch), holdft -40.3 to -49.1 dB (-41.0 dB worst under mismatch), droop 0.62 to 2.24 mV,
+track_bw 14.5 to 21.5 GHz and 343.0 mW at tt. The hold-capacitor fault was no longer caught by
+holdft, which read -36.8 dB at slow_hot with the fault in place. The three changes were
+withdrawn together (the Design failures document).
 
 Best figure
 -----------
 
-0.47 mV at fast_hot_slow_passives with attempt 1, and by the same deck at
-fast_cold_slow_passives, against the specification's 3 mV. No second or third attempt was made.
+0.33 mV at fast_hot_slow_passives with attempt 2, and 0.47 mV with attempt 1 alone, against the
+specification's 3 mV. Neither is in the design, which stays at 3.30 mV there (the Crossed
+corners table of the Results document). The item stays in ``signoff/pending``.

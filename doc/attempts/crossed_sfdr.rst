@@ -122,14 +122,33 @@ hold-side cascode Q7 went from +0.34 to +0.40 V at fast_hot. Q7's largest Vce fe
 R_L nodes, from 1.64 to 1.59 V at slow_cold and from 1.55 to 1.49 V at tt.
 
 The attempt reaches 44 dB at slow_cold_fast_passives and misses no locked row among those
-checked, so it is kept. Attempts 2 and 3 were not needed. The function, droop, acq, s11, noise,
+checked, so it was kept at first. The function, droop, acq, s11, noise,
 stability and model rows, the mismatch rows, sfdr at slow_hot and the other crossings
 (slow_hot_fast_passives among them) were not run with the change. The track_bw_stretch row
 (16 GHz) stays missed at slow_hot, as it was before.
 
+Attempt 2: attempt 1 with the other changes of the same issue
+--------------------------------------------------------------
+
+Attempt 1 was landed together with the cascode bias divider and cq bleed of the Vce budget
+attempts document and the stronger array drivers of the Droop attempts at the crossed corners
+document. With all three,
+``signoff sim signoff/crossed/ronhold_crossed.toml sfdr --corner slow_cold_fast_passives --samples 0``
+(2026-12-20) read 53.78 dB.
+
+The whole sign-off run of 2026-12-20 (``signoff run signoff/ronhold.toml``) with all three
+changes met every row of the specification but the model's, which read 3.08 dB at slow_cold and
+3.09 dB at slow_hot against 3 dB: the transistors' SFDR rose to 56.7 and 56.4 dB there while the
+model stayed near 53.5 dB. Its other figures were SFDR 51.5 to 56.7 dB (50.9 dB worst under
+mismatch), holdft -40.3 to -49.1 dB (-41.0 dB worst under mismatch), droop 0.62 to 2.24 mV,
+track_bw 14.5 to 21.5 GHz and 343.0 mW at tt. The hold-capacitor fault was no longer caught by
+holdft, which read -36.8 dB at slow_hot with the fault in place. The three changes were
+withdrawn together (the Design failures document).
+
 Best figure
 -----------
 
-52.43 dB at slow_cold_fast_passives with attempt 1, against 44 dB. The Crossed corners table
-of the Results document and the crossed_sfdr item in ``signoff/pending`` date from before the
-change and wait for a new ``make crossed``.
+53.78 dB at slow_cold_fast_passives with attempt 2, and 52.43 dB with attempt 1 alone, against
+the specification's 44 dB stretch row. Neither is in the design, which stays at 42.7 dB there
+(the Crossed corners table of the Results document), where the 38 dB row holds. The item stays
+in ``signoff/pending``.

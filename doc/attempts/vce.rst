@@ -115,14 +115,42 @@ Other effects seen in the same records:
   0.487 to 0.631 V.
 - Q1's smallest Vce falls from 0.55 to 0.47 V at fast_hot, where its V_BC reaches +0.30 V.
 
-The attempt is kept. The benches function, track, acq, noise, sparam, step and model, the
-mismatch rows, holdft and droop at the other corners, and coreft were not rerun. The crossed
+The attempt was kept at first. When it was made, the benches function, track, acq, noise,
+sparam, step and model, the mismatch rows, holdft and droop at the other corners, and coreft
+were not rerun with it; the whole sign-off run under attempt 3 ran them all. The crossed
 corners were not run either. The divider's drop follows the supply, so it is largest at the
 high-supply crossings, and slow_cold_high (3.465 V, -10 C, 1.66 V before), where Q7's V_BE is
 also largest, is the first crossing to run.
 
+Attempt 3: attempt 2 with the other changes of the same issue
+--------------------------------------------------------------
+
+Attempt 2 was landed together with two changes made for rows at the crossed corners: the array
+drivers at Nx 4 with 560 ohm pull-downs (the Droop attempts at the crossed corners document) and
+the efdiff bleed at 5.6 k, which lowers the Q1 bases by about 60 mV in track and hold (the SFDR
+attempts at the crossed corners document). The whole sign-off run of 2026-12-20
+(``signoff run signoff/ronhold.toml``) then gave:
+
+========= ========= ==========================
+Corner    vce_max_v Worst HBT
+========= ========= ==========================
+tt        1.396 V   xdut.xcore.xq1n
+slow_cold 1.434 V   xdut.xcore.xq1n
+slow_hot  1.412 V   xdut.xcore.xqdp (driver)
+fast_hot  1.323 V   xdut.xcore.xq1n
+========= ========= ==========================
+
+The lower bases take Q1's emitter down with them, and Q1 at slow_cold reads 62 mV above its
+1.372 V of attempt 2, about what the bases moved. At slow_hot the array driver, now at 3.6 mA,
+is the worst device. Neither was analysed further. The same run missed the model row at the
+slow corners (3.08 and 3.09 dB against 3 dB) and no longer caught the hold-capacitor fault, so
+all three changes were withdrawn (the Design failures document).
+
 Best figure
 -----------
 
-Attempt 2 gives at most 1.383 V of Vce at the four locked corners (slow_cold, the inbuf input
-HBT). Q7 is at most 1.358 V and Q1 at most 1.372 V.
+Attempt 2 alone gave at most 1.383 V of Vce at the four locked corners (slow_cold, the inbuf
+input HBT), with Q7 at most 1.358 V and Q1 at most 1.372 V. It is not in the design, which
+stays as in the sign-off run in the README's table: Q7 at 1.55 V at tt and slow_hot and 1.64 V
+at slow_cold, and the specification's vce row met at fast_hot with 1.404 V. The item stays in
+``signoff/pending``.

@@ -158,9 +158,20 @@ track_bw 14.5 to 21.5 GHz and 343.0 mW at tt. The hold-capacitor fault was no lo
 holdft, which read -36.8 dB at slow_hot with the fault in place. The three changes were
 withdrawn together (the Design failures document).
 
+Attempt 3: attempt 1 alone, against the model row
+-------------------------------------------------
+
+Attempt 1 was run alone once more, on the design as it stands, with the model bench at the two
+corners where the combination missed the model row
+(``signoff sim signoff/ronhold.toml model --corner slow_cold,slow_hot --samples 0``, 2026-12-20).
+The model row holds with it: 2.71 dB at slow_cold and 1.76 dB at slow_hot against 3 dB, with
+the transistors' SFDR at 56.3 and 55.1 dB. The whole sign-off run, the faults and the crossed
+corners were not run with attempt 1 alone, so it is not landed. Note that with the stronger
+drivers holdft reads -39.9 dB at slow_hot, so the hold-capacitor fault would need a new row.
+
 Best figure
 -----------
 
-0.33 mV at fast_hot_slow_passives with attempt 2, and 0.47 mV with attempt 1 alone, against the
-specification's 3 mV. Neither is in the design, which stays at 3.30 mV there (the Crossed
+0.33 mV at fast_hot_slow_passives with attempt 2, and 0.47 mV with attempt 1 alone (attempts 1
+and 3), against the specification's 3 mV. Neither is in the design, which stays at 3.30 mV there (the Crossed
 corners table of the Results document). The item stays in ``signoff/pending``.

@@ -145,10 +145,21 @@ track_bw 14.5 to 21.5 GHz and 343.0 mW at tt. The hold-capacitor fault was no lo
 holdft, which read -36.8 dB at slow_hot with the fault in place. The three changes were
 withdrawn together (the Design failures document).
 
+Attempt 3: attempt 1 alone, against the model row
+-------------------------------------------------
+
+Attempt 1 was run alone once more, on the design as it stands, with the model bench at the two
+corners where the combination missed the model row
+(``signoff sim signoff/ronhold.toml model --corner slow_cold,slow_hot --samples 0``, 2026-12-20).
+The model row holds with it: 2.39 dB at slow_cold and 1.41 dB at slow_hot against 3 dB, with
+the transistors' SFDR at 56.8 and 55.1 dB. The whole sign-off run, the faults and the crossed
+corners were not run with attempt 1 alone, so it is not landed.
+
 Best figure
 -----------
 
-53.78 dB at slow_cold_fast_passives with attempt 2, and 52.43 dB with attempt 1 alone, against
+53.78 dB at slow_cold_fast_passives with attempt 2, and 52.43 dB with attempt 1 alone (attempts 1
+and 3), against
 the specification's 44 dB stretch row. Neither is in the design, which stays at 42.7 dB there
 (the Crossed corners table of the Results document), where the 38 dB row holds. The item stays
 in ``signoff/pending``.

@@ -140,15 +140,19 @@ def hold_capacitance(freq, impedance):
 
 
 def equation4_hd3(f_in, amplitude, c_hold, i_tail, temp_c):
-    """Equation (4) of the reference paper: D_HD3 = V_T i^3 / (12 I_T1^2 (A I_T1 / 2 + V_T i)),
-    with i = 2 pi f_in A C_H from equation (3). A is the amplitude at one follower."""
+    """Equation (4) of the reference paper with the per-side amplitude:
+    D_HD3 = V_T i^3 / (12 I_T1^2 (A I_T1 + V_T i)), with i = 2 pi f_in A C_H from equation (3).
+
+    The paper's A I_T1 / 2 holds for the differential amplitude. A here is the amplitude at one
+    follower, half the differential, so A I_T1 stands in its place.
+    """
     f_in = _positive("f_in", f_in)
     amplitude = _positive("amplitude", amplitude)
     c_hold = _positive("C_H", c_hold)
     i_tail = _positive("I_T1", i_tail)
     vt = thermal_voltage(temp_c)
     charge = 2 * math.pi * f_in * amplitude * c_hold
-    return vt * charge ** 3 / (12 * i_tail ** 2 * (amplitude * i_tail / 2 + vt * charge))
+    return vt * charge ** 3 / (12 * i_tail ** 2 * (amplitude * i_tail + vt * charge))
 
 
 # track-to-hold term

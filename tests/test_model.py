@@ -87,18 +87,27 @@ def test_hold_capacitance_refuses_an_inductive_node():
 
 
 def test_equation4_against_a_hand_computed_value():
-    # f_in 4.84375 GHz, A 0.118 V, C_H 315 fF, I_T1 6.2 mA, 27 C:
-    # V_T = 1.380649e-23 * 300.15 / 1.602176634e-19 = 25.866 mV
+    # f_in 4.84375 GHz, A 0.118 V a side, C_H 315 fF, I_T1 6.2 mA, 27 C:
+    # V_T = 1.380649e-23 * 300.15 / 1.602176634e-19 = 25.865 mV
     # i_CH = 2 pi * 4.84375e9 * 0.118 * 315e-15 = 1.13124 mA
-    # D = 0.025866 * 1.13124e-3^3 / (12 * 6.2e-3^2 * (0.118 * 6.2e-3 / 2 + 0.025866 * 1.13124e-3))
-    #   = 3.7444e-11 / (4.6128e-4 * 3.9506e-4) = 2.0547e-4
+    # A I_T1 = 0.118 * 6.2e-3 = 7.316e-4, V_T i_CH = 0.025865 * 1.13124e-3 = 2.9259e-5
+    # D = 0.025865 * 1.13124e-3^3 / (12 * 6.2e-3^2 * (7.316e-4 + 2.9259e-5))
+    #   = 3.7443e-11 / (4.6128e-4 * 7.6086e-4) = 1.0669e-4
     value = model.equation4_hd3(4.84375e9, 0.118, 315e-15, 6.2e-3, 27)
-    assert value == pytest.approx(2.0547e-4, rel=1e-3)
+    assert value == pytest.approx(1.0669e-4, rel=1e-3)
 
     # a doubled C_H or a halved I_T1 moves the term by well over 10 dB
     for doubled in (model.equation4_hd3(4.84375e9, 0.118, 630e-15, 6.2e-3, 27),
                     model.equation4_hd3(4.84375e9, 0.118, 315e-15, 3.1e-3, 27)):
         assert 20 * math.log10(doubled / value) > 10
+
+
+def test_equation4_per_side_matches_the_printed_form_at_the_differential_amplitude():
+    # the printed form, A I_T1 / 2 with A the differential amplitude, gives the same term
+    vt = model.thermal_voltage(27)
+    charge = 2 * math.pi * 4.84375e9 * 0.118 * 315e-15
+    printed = vt * charge ** 3 / (12 * 6.2e-3 ** 2 * (0.236 * 6.2e-3 / 2 + vt * charge))
+    assert model.equation4_hd3(4.84375e9, 0.118, 315e-15, 6.2e-3, 27) == pytest.approx(printed, rel=1e-12)
 
 
 # track-to-hold term

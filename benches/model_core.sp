@@ -56,7 +56,7 @@ echo "model_core_currents" $&op1.hold_current $&track_current
 
 * the full-scale tone, clocked
 tran 0.5p $&tstop 0 0.5p
-write model_core.raw v(sbp) v(sbn) v(qbp) v(qbn) v(holdp) v(holdn) v(ckp) v(ckn) v(ckinp) v(ckinn)
+write model_core.raw v(sbp) v(sbn) v(qbp) v(qbn) v(holdp) v(holdn) v(outp) v(outn) v(ckp) v(ckn) v(ckinp) v(ckinn)
 
 * one long hold at both ends of the array; each reset restores the tone and the clock,
 * and the repeating clock is replaced by one track-to-hold edge

@@ -30,10 +30,10 @@ write model_op.raw
 
 * static transfer, the EMF swept to about 1.5 times full scale at the pins
 dc vsp -0.22 0.22 2m
-write model_static.raw v(inp) v(inn) v(xdut.bufp) v(xdut.bufn) v(xdut.qbp) v(xdut.qbn) v(xdut.holdp) v(xdut.holdn) v(outp) v(outn)
+write model_static.raw v(sp) v(sn) v(inp) v(inn) v(xdut.bufp) v(xdut.bufn) v(xdut.qbp) v(xdut.qbn) v(xdut.holdp) v(xdut.holdn) v(outp) v(outn)
 
 ac dec 40 10meg 60g
-write model_ac.raw v(inp) v(inn) v(xdut.bufp) v(xdut.bufn) v(xdut.qbp) v(xdut.qbn) v(xdut.holdp) v(xdut.holdn) v(outp) v(outn)
+write model_ac.raw v(sp) v(sn) v(inp) v(inn) v(xdut.bufp) v(xdut.bufn) v(xdut.qbp) v(xdut.qbn) v(xdut.holdp) v(xdut.holdn) v(outp) v(outn)
 
 noise v(outp,outn) vsp dec 20 5meg 20g
 * the spectrum is the plot before the integrated one

@@ -1,9 +1,10 @@
-// ronhold real-number model: differential volts at the pins in, differential volts at the comparator inputs out.
-// The front buffers are the static curves of inbuf and efdiff followed by a two-pole track response. The switched emitter
-// followers follow it per side as in equation (2) of the reference paper, the held value takes a fitted
-// track-to-hold term and noise at the sampling instant, and in hold it droops and picks up feedthrough that
-// depends on the trim code. outbuf's static curve gives the output. Every coefficient comes from plusargs,
-// which the model bench fits from block simulations at the same corner.
+// ronhold real-number model: the differential source EMF in, differential volts at the comparator inputs out.
+// The front buffers are the static curves of inbuf and efdiff, each scaled to its gain at the tone, followed by a
+// two-pole track response. The switched emitter followers follow it per side as in equation (2) of the reference
+// paper, the held value takes a fitted track-to-hold term and noise at the sampling instant, and in hold it droops
+// and picks up feedthrough that depends on the trim code. outbuf is a fitted term in the held value and the slope
+// at the sampling instant. Every coefficient comes from plusargs, which the model bench fits from block
+// simulations at the same corner.
 
 `timescale 1fs / 1fs
 
@@ -28,8 +29,8 @@ module ronhold_model;
   real noise_v;
   integer seed;
 
-  // outbuf
-  real back_c1, back_c2, back_c3, back_c4, back_c5;
+  // outbuf, read in hold
+  real out_gain, out_slope, out_k2, out_k3, out_ks;
 
   // state
   real dt;
@@ -85,11 +86,11 @@ module ronhold_model;
     droop_rate = required("droop_rate");
     noise_v = required("noise_v");
     seed = $rtoi(required("seed"));
-    back_c1 = required("back_c1");
-    back_c2 = required("back_c2");
-    back_c3 = required("back_c3");
-    back_c4 = required("back_c4");
-    back_c5 = required("back_c5");
+    out_gain = required("out_gain");
+    out_slope = required("out_slope");
+    out_k2 = required("out_k2");
+    out_k3 = required("out_k3");
+    out_ks = required("out_ks");
     if (f0_hz <= 0 || q_factor <= 0 || c_hold_f <= 0 || i_tail_a <= 0 || omega_fit <= 0) begin
       $display("ronhold_model: f0_hz, q_factor, c_hold_f, i_tail_a and omega_fit must be positive");
       $fatal(1);
@@ -165,7 +166,7 @@ module ronhold_model;
 
   // one time step; hold is 1 from the core's track-to-hold crossing to its hold-to-track crossing
   task automatic advance(input real vin, input bit hold);
-    real previous_track, ft_re, ft_im, x, x_dot;
+    real previous_track, ft_re, ft_im, x, x_dot, out_dot;
 
     // front buffers: inbuf's and efdiff's static curves, then the track response at Q1's bases.
     // The core block run drives efdiff directly, and so does the model when it is fitted to it.
@@ -205,7 +206,10 @@ module ronhold_model;
     end
     holding = hold;
 
-    v_out = curve(v_hold, back_c1, back_c2, back_c3, back_c4, back_c5);
+    // outbuf: in hold its slope term is the followers' slope at the sample, as in its fit
+    out_dot = (hold ? sampled_dot : v_track_dot) / omega_fit;
+    v_out = out_gain * v_hold + out_slope * out_dot + out_k2 * v_hold * v_hold
+            + out_k3 * v_hold * v_hold * v_hold + out_ks * v_hold * v_hold * out_dot;
   endtask
 
 endmodule

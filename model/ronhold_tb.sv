@@ -1,6 +1,7 @@
 // Testbench of the ronhold model: a coherent tone, the 10 GHz clock, and one read per hold phase.
-// In chain mode the tone is at the pins; in core mode it is at efdiff's input, as in the core block
-// run. The followers' value and slope at each sampling instant are written beside each read.
+// In chain mode the tone is the source EMF; in core mode it is at efdiff's input, as in the core block
+// run. Each row holds the read, the followers' value and slope at the sampling instant, and the
+// inbuf output, the Q1 bases and the hold nodes at the read.
 
 `timescale 1fs / 1fs
 
@@ -15,7 +16,8 @@ module ronhold_tb;
   string mode, path;
   bit core_only;
 
-  real t, offset, read_time, previous_out;
+  real t, offset, read_time, fraction;
+  real previous_out, previous_buffer, previous_base, previous_hold;
   integer n, phase, steps_per_period, first_sample;
 
   initial begin
@@ -64,6 +66,9 @@ module ronhold_tb;
     k = 0;
     n = 0;
     previous_out = 0;
+    previous_buffer = 0;
+    previous_base = 0;
+    previous_hold = 0;
     while (k < settle + samples) begin
       t = offset + n * step_s;
       phase = (n - first_sample) % steps_per_period;
@@ -72,13 +77,20 @@ module ronhold_tb;
 
       read_time = first_edge_s + k * period_s + read_delay_s;
       if (t >= read_time) begin
+        fraction = (t - read_time) / step_s;
         if (k >= settle)
-          $fdisplay(out, "%0d %.15e %.15e %.15e %.15e", k - settle, read_time,
-                    model.v_out + (previous_out - model.v_out) * (t - read_time) / step_s,
-                    model.sampled, model.sampled_dot);
+          $fdisplay(out, "%0d %.15e %.15e %.15e %.15e %.15e %.15e %.15e", k - settle, read_time,
+                    model.v_out + (previous_out - model.v_out) * fraction,
+                    model.sampled, model.sampled_dot,
+                    model.v_buffer + (previous_buffer - model.v_buffer) * fraction,
+                    model.v_base + (previous_base - model.v_base) * fraction,
+                    model.v_hold + (previous_hold - model.v_hold) * fraction);
         k = k + 1;
       end
       previous_out = model.v_out;
+      previous_buffer = model.v_buffer;
+      previous_base = model.v_base;
+      previous_hold = model.v_hold;
       n = n + 1;
     end
     $fclose(out);

@@ -106,6 +106,24 @@ def static_curve(x, y, span):
     return [float(c) for c in coefficients[1:]]
 
 
+def scaled_curve(coefficients, gain):
+    """The curve scaled so that its linear term has the magnitude of gain, its sign kept.
+
+    A buffer's DC sweep carries its self-heating, which the tone does not, so the curve is
+    scaled to the AC gain at the tone. Its shape, and so its HD3 in dBc, stays as swept.
+    """
+    if len(coefficients) != 5 or coefficients[0] == 0:
+        raise ModelError("a static curve needs five coefficients and a linear term")
+    gain = _positive("gain at the tone", abs(gain))
+    factor = gain / abs(coefficients[0])
+    return [float(c * factor) for c in coefficients]
+
+
+def emf_amplitude(pin_amplitude, pins_over_emf):
+    """Source EMF that puts pin_amplitude on the pins, from the pins' AC response to the EMF."""
+    return _positive("pin amplitude", pin_amplitude) / _positive("pins over EMF", abs(pins_over_emf))
+
+
 def curve_hd3_db(coefficients, amplitude):
     """Third harmonic over the fundamental of a sine of this amplitude through the curve."""
     c1, _, c3, _, c5 = coefficients
@@ -183,6 +201,79 @@ def track_to_hold_hd3_db(parameters, amplitude):
     if third == 0:
         raise ModelError("the track-to-hold term has no third-order part")
     return 20 * math.log10(third / fundamental)
+
+
+# output stage
+
+# The output stage follows its input's value, so a fit whose slope term outweighs its gain has
+# its inputs swapped or garbled.
+def output_stage(held, sampled_slope, output, omega):
+    """Fit out = g h + s x' + k2 h^2 + k3 h^3 + ks h^2 x' + c, with x' the slope over omega.
+
+    held is the hold nodes' differential at the read instant, sampled_slope the model's
+    followers' slope at the sampling instant of the same hold phase, and output the outputs'
+    differential at the read instant. The slope terms carry what is left of the track phase in
+    the outputs at the read, which sets the phase of the stage's third harmonic.
+    """
+    h = _array("held values", held, minimum=12)
+    slope = _array("sampled slopes", sampled_slope, length=len(h)) / _positive("omega", omega)
+    output = _array("output values", output, length=len(h))
+    basis = np.column_stack((h, slope, h ** 2, h ** 3, h ** 2 * slope, np.ones_like(h)))
+
+    # columns at unit rms, so that a wrongly scaled input shows as a bad fit, not as lost rank
+    scale = np.sqrt(np.mean(basis ** 2, axis=0))
+    if np.any(scale == 0):
+        raise ModelError("the output stage fit has an input that stays at zero")
+    solution, _, rank, _ = np.linalg.lstsq(basis / scale, output, rcond=None)
+    if rank < basis.shape[1]:
+        raise ModelError("the output stage fit is singular (too few or repeated samples)")
+    solution = solution / scale
+    gain, aperture, k2, k3, ks, _ = (float(value) for value in solution)
+    if abs(aperture) >= abs(gain):
+        raise ModelError(f"the output stage fit has a slope term of {aperture:.4g} against a gain of "
+                         f"{gain:.4g}; the held values and slopes look swapped")
+    residual = output - basis @ solution
+    return {"out_gain": gain, "out_slope": aperture, "out_k2": k2, "out_k3": k3, "out_ks": ks,
+            "out_residual_v": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def term_hd3(gain, aperture, k3, ks, amplitude):
+    """HD3 in dB and degrees of g x + s x' + k3 x^3 + ks x^2 x' for x = A cos(theta).
+
+    The fundamental is A (g + j s) + A^3 (3 k3 + j ks) / 4 and the third harmonic
+    A^3 (k3 + j ks) / 4, and the phase is the third's less three times the fundamental's, so
+    180 degrees is a compressive curve.
+    """
+    fundamental = complex(gain, aperture) * amplitude + complex(3 * k3, ks) * amplitude ** 3 / 4
+    third = complex(k3, ks) * amplitude ** 3 / 4
+    if third == 0 or fundamental == 0:
+        raise ModelError("the term has no fundamental or no third-order part")
+    degrees = math.degrees(np.angle(third) - 3 * np.angle(fundamental)) % 360
+    return 20 * math.log10(abs(third) / abs(fundamental)), degrees
+
+
+# HD3 at a node
+
+def node_hd3(samples, cycles):
+    """HD3 of a coherent record of samples, in dBc and in degrees.
+
+    The third harmonic is read in the bin where it aliases, from the full FFT so that its phase
+    is not conjugated, and its phase less three times the fundamental's does not move with the
+    sampling instants. 0 degrees is an expansive curve, 180 a compressive one.
+    """
+    samples = _array("node samples", samples, minimum=8)
+    count = len(samples)
+    if count & (count - 1):
+        raise ModelError(f"{count} samples is not a power of two")
+    if cycles != int(cycles) or not 0 < cycles < count / 2 or math.gcd(int(cycles), count) != 1:
+        raise ModelError(f"{cycles} cycles is not coprime with {count} samples")
+    cycles = int(cycles)
+    spectrum = np.fft.fft(samples - np.mean(samples))
+    fundamental, third = spectrum[cycles], spectrum[(3 * cycles) % count]
+    if np.argmax(np.abs(spectrum[1:count // 2 + 1])) != cycles - 1 or third == 0:
+        raise ModelError(f"the tone in bin {cycles} is not the largest, or there is no third harmonic")
+    degrees = math.degrees(np.angle(third) - 3 * np.angle(fundamental)) % 360
+    return 20 * math.log10(abs(third) / abs(fundamental)), degrees
 
 
 # hold

@@ -47,9 +47,9 @@ def model_run():
 def spectrum(folder, record, cycles, noise):
     clock = record["clock"]
     parameters = {**record["parameters"], "noise_v": record["noise_v"] if noise else 0.0}
-    stimulus = modelbench.stimulus(modelbench.FULL_SCALE_V, clock["first_edge_s"], clock["core_delay_s"],
-                                   clock["read_delay_s"], SETTLE, RECORD,
-                                   tone=cycles * post.CLOCK_HZ / RECORD)
+    tone = cycles * post.CLOCK_HZ / RECORD
+    stimulus = modelbench.stimulus(modelbench.full_scale_emf(record, tone), clock["first_edge_s"],
+                                   clock["core_delay_s"], clock["read_delay_s"], SETTLE, RECORD, tone=tone)
     name = f"spectrum_{cycles}{'_noise' if noise else ''}"
     rows = modelbench.run_model(folder, name, parameters, stimulus)
     samples = rows[:, 2]

@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 from ronhold import model, modelbench
+from ronhold.raw import read_plot
+from rawfile import write_raw
 
 TONE = 4.84375e9
 OMEGA = 2 * math.pi * TONE
@@ -150,6 +152,169 @@ def test_track_to_hold_refuses_a_garbled_record():
         model.track_to_hold(x, slope, held, OMEGA)
 
 
+# EMF referral and gain at the tone
+
+def test_emf_amplitude_from_the_pins_response():
+    assert model.emf_amplitude(0.15, 0.48) == pytest.approx(0.3125)
+    assert model.emf_amplitude(0.15, 0.48 * np.exp(-0.4j)) == pytest.approx(0.3125)
+    with pytest.raises(model.ModelError, match="pins over EMF"):
+        model.emf_amplitude(0.15, 0.0)
+
+
+def test_scaled_curve_keeps_its_shape_and_sign():
+    curve = [-1.1 * 1.035, 0.02, 0.5 * 1.035, 0.0, -0.3]
+    scaled = model.scaled_curve(curve, 1.1)
+    assert scaled[0] == pytest.approx(-1.1)
+    assert scaled[2] == pytest.approx(0.5)
+    assert model.curve_hd3_db(scaled, 0.2) == pytest.approx(model.curve_hd3_db(curve, 0.2), abs=1e-9)
+    with pytest.raises(model.ModelError, match="gain at the tone"):
+        model.scaled_curve(curve, 0.0)
+
+
+def write_track_results(folder, pins_cubic=0.0, dc_excess=0.035):
+    """Block results of a chain whose inbuf is 1.2 (e - 0.4 e^3) from the EMF e at the tone.
+
+    The pins are 0.48 e + pins_cubic e^3, inbuf's DC gain is dc_excess above its gain at the
+    tone, efdiff is 1.5 b - 2 b^3 at the tone (also high by dc_excess at DC), and the track
+    response from the EMF to the bases is a two-pole at 30 GHz with Q 0.7.
+    """
+    emf = np.linspace(-0.44, 0.44, 221)
+    pins = 0.48 * emf + pins_cubic * emf ** 3
+    buffer = 1.2 * (1 + dc_excess) * (emf - 0.4 * emf ** 3)
+    base = (1 + dc_excess) * (1.5 * buffer - 2 * buffer ** 3)
+    vectors = [("v-sweep", emf / 2), ("v(sp)", emf / 2), ("v(sn)", -emf / 2)]
+    for name, values, common in (("inp", pins, 2.4), ("xdut.bufp", buffer, 2.7), ("xdut.qbp", base, 1.9)):
+        vectors += [(f"v({name})", common + values / 2), (f"v({name[:-1]}n)", common - values / 2)]
+    write_raw(folder / "model_static.raw", vectors, "DC transfer characteristic")
+
+    freq = np.logspace(7, np.log10(60e9), 160)
+    ratio = freq / 30e9
+    shape = 1 / (1 - ratio ** 2 + 1j * ratio / 0.7)
+    responses = {"inp": 0.48 * np.ones_like(freq), "xdut.bufp": 1.2 * np.ones_like(freq),
+                 "xdut.qbp": 1.8 * shape, "xdut.holdp": 1.75 * shape, "outp": 1.8 * shape}
+    vectors = [("frequency", freq.astype(complex)), ("v(sp)", 0.5 + 0j * freq), ("v(sn)", -0.5 + 0j * freq)]
+    for name, response in responses.items():
+        vectors += [(f"v({name})", response / 2 + 0j), (f"v({name[:-1]}n)", -response / 2 + 0j)]
+    write_raw(folder / "model_ac.raw", vectors, "AC Analysis")
+
+    write_raw(folder / "model_op.raw", [("v(xdut.bufp)", np.array([2.7])), ("v(xdut.bufn)", np.array([2.7]))],
+              "Operating Point")
+    noise_freq = np.logspace(np.log10(5e6), np.log10(20e9), 100)
+    write_raw(folder / "model_noise.raw", [("frequency", noise_freq), ("onoise_spectrum", 1e-9 * np.ones(100))],
+              "Noise Spectral Density Curves")
+
+
+def test_track_results_refer_inbuf_to_the_emf_at_the_gain_of_the_tone(tmp_path):
+    write_track_results(tmp_path, pins_cubic=0.05)
+    track = modelbench.track_results(tmp_path)
+    # inbuf against the EMF, whatever the pins do, at its gain at the tone
+    assert track["emf_amplitude_v"] == pytest.approx(0.15 / 0.48, rel=1e-6)
+    assert track["inbuf"] == pytest.approx([1.2, 0, -0.48, 0, 0], abs=1e-6)
+    assert track["inbuf_dc_excess_pct"] == pytest.approx(3.5, abs=1e-4)
+    assert track["buffer_amplitude_v"] == pytest.approx(1.2 * 0.15 / 0.48, rel=1e-6)
+
+    # efdiff at its gain at the tone, less the two-pole's own magnitude there
+    assert track["efdiff"][0] == pytest.approx(1.5, rel=1e-4)
+    assert track["efdiff"][2] / track["efdiff"][0] == pytest.approx(-2 / 1.5, rel=1e-4)
+    assert track["efdiff_dc_excess_pct"] == pytest.approx(3.5, abs=1e-3)
+    assert track["track"]["f0_hz"] == pytest.approx(30e9, rel=1e-6)
+
+
+def test_track_results_without_the_emf_fail(tmp_path):
+    write_track_results(tmp_path)
+    plot = read_plot(tmp_path / "model_static.raw")
+    write_raw(tmp_path / "model_static.raw", [(name, plot[name]) for name in plot.names
+                                              if name not in ("v(sp)", "v(sn)")], "DC transfer characteristic")
+    with pytest.raises(ValueError, match="v\\(sp\\)"):
+        modelbench.track_results(tmp_path)
+
+
+# output stage
+
+def synthetic_outputs(gain=1.02, aperture=0.05, k2=0.01, k3=-0.35, ks=0.2, count=24):
+    times = 50e-12 + 100e-12 * np.arange(count)
+    held = 0.25 * np.cos(OMEGA * times + 0.3)
+    slope = -0.25 * OMEGA * np.sin(OMEGA * times + 0.3)
+    output = gain * held + aperture * slope / OMEGA + k2 * held ** 2 + k3 * held ** 3 \
+        + ks * held ** 2 * slope / OMEGA - 0.02
+    return held, slope, output
+
+
+def test_output_stage_recovers_a_cubic_and_its_phase():
+    fit = model.output_stage(*synthetic_outputs(), OMEGA)
+    assert fit["out_gain"] == pytest.approx(1.02, rel=1e-6)
+    assert fit["out_k3"] == pytest.approx(-0.35, rel=1e-5)
+    assert fit["out_ks"] == pytest.approx(0.2, rel=1e-5)
+    assert fit["out_residual_v"] < 1e-12
+
+    # third harmonic A^3 (k3 + j ks) / 4 against A (g + j s) + A^3 (3 k3 + j ks) / 4
+    dbc, degrees = model.term_hd3(fit["out_gain"], fit["out_slope"], fit["out_k3"], fit["out_ks"], 0.25)
+    third = complex(-0.35, 0.2) * 0.25 ** 3 / 4
+    fundamental = complex(1.02, 0.05) * 0.25 + complex(-1.05, 0.2) * 0.25 ** 3 / 4
+    assert dbc == pytest.approx(20 * math.log10(abs(third / fundamental)), abs=1e-6)
+    assert degrees == pytest.approx(math.degrees(np.angle(third) - 3 * np.angle(fundamental)) % 360, abs=1e-6)
+
+
+def test_output_stage_term_reads_true_on_a_sampled_tone():
+    # the same term on a coherent record read sample by sample gives the same HD3 and phase
+    theta = 2 * np.pi * 31 * np.arange(64) / 64 + 0.7
+    held, slope = 0.25 * np.cos(theta), -0.25 * OMEGA * np.sin(theta)
+    output = 1.02 * held + 0.05 * slope / OMEGA - 0.35 * held ** 3 + 0.2 * held ** 2 * slope / OMEGA
+    assert model.node_hd3(output, 31) == pytest.approx(model.term_hd3(1.02, 0.05, -0.35, 0.2, 0.25), abs=0.05)
+
+
+def test_output_stage_refuses_swapped_inputs():
+    held, slope, output = synthetic_outputs()
+    with pytest.raises(model.ModelError, match="swapped"):
+        model.output_stage(slope, held, output, OMEGA)
+
+
+def test_output_stage_refuses_missing_input():
+    held, slope, output = synthetic_outputs()
+    with pytest.raises(model.ModelError, match="values, 24 expected"):
+        model.output_stage(held, slope, output[:-3], OMEGA)
+    with pytest.raises(model.ModelError, match="at least 12"):
+        model.output_stage([], [], [], OMEGA)
+    output[4] = np.nan
+    with pytest.raises(model.ModelError, match="NaN"):
+        model.output_stage(held, slope, output, OMEGA)
+
+
+# HD3 at a node
+
+def test_node_hd3_reads_a_known_third_harmonic_and_its_phase():
+    n = np.arange(64)
+    theta = 2 * np.pi * 31 * n / 64 + 1.1
+    for degrees in (0.0, 35.0, 144.0, 192.0, 300.0):
+        samples = 0.3 + 0.24 * np.cos(theta) + 0.24 * 10 ** (-52 / 20) * np.cos(3 * theta + math.radians(degrees)) \
+            + 1e-4 * np.cos(2 * theta)
+        dbc, found = model.node_hd3(samples, 31)
+        assert dbc == pytest.approx(-52, abs=1e-6)
+        assert (found - degrees + 180) % 360 - 180 == pytest.approx(0, abs=1e-6)
+
+
+def test_node_hd3_phase_does_not_move_with_the_sampling_instants():
+    # a pure delay of the whole record leaves the phase alone; an inversion too
+    n = np.arange(64)
+    readings = []
+    for delay, sign in ((0.0, 1), (0.37, 1), (1.9, -1)):
+        theta = 2 * np.pi * 31 * n / 64 - delay
+        readings.append(model.node_hd3(sign * (np.cos(theta) - 0.003 * np.cos(3 * theta)), 31))
+    for dbc, degrees in readings:
+        assert dbc == pytest.approx(20 * math.log10(0.003), abs=1e-6)
+        assert degrees == pytest.approx(180, abs=1e-6)
+
+
+def test_node_hd3_refuses_a_garbled_record():
+    n = np.arange(64)
+    with pytest.raises(model.ModelError, match="not the largest"):
+        model.node_hd3(0.01 * np.cos(2 * np.pi * 31 * n / 64) + np.cos(2 * np.pi * 5 * n / 64), 31)
+    with pytest.raises(model.ModelError, match="power of two"):
+        model.node_hd3(np.cos(2 * np.pi * 31 * np.arange(60) / 64), 31)
+    with pytest.raises(model.ModelError, match="coprime"):
+        model.node_hd3(np.cos(2 * np.pi * 32 * n / 64), 32)
+
+
 # hold
 
 def test_feedthrough_line():
@@ -218,8 +383,9 @@ def linear_parameters():
     parameters = {"f0_hz": 20e9, "q_factor": 0.7, "temp_c": 27.0, "c_hold_f": 1e-18, "i_tail_a": 6e-3,
                   "omega_fit": OMEGA, "trim_code": 3, "droop_rate": 0.0, "noise_v": 0.0, "seed": 1,
                   "t2h_gain": 1.0, "t2h_slope": 0.0, "t2h_k2": 0.0, "t2h_k3": 0.0, "t2h_ks": 0.0,
-                  "ft0_re": 0.0, "ft0_im": 0.0, "ft1_re": 0.0, "ft1_im": 0.0}
-    for block in ("inbuf", "efdiff", "back"):
+                  "ft0_re": 0.0, "ft0_im": 0.0, "ft1_re": 0.0, "ft1_im": 0.0,
+                  "out_gain": 1.0, "out_slope": 0.0, "out_k2": 0.0, "out_k3": 0.0, "out_ks": 0.0}
+    for block in ("inbuf", "efdiff"):
         parameters.update({f"{block}_c1": 1.0, f"{block}_c2": 0.0, f"{block}_c3": 0.0,
                            f"{block}_c4": 0.0, f"{block}_c5": 0.0})
     return parameters
@@ -262,3 +428,27 @@ def test_model_refuses_a_missing_parameter(tmp_path):
     del parameters["c_hold_f"]
     with pytest.raises(modelbench.BenchError, match="c_hold_f is missing"):
         modelbench.run_model(tmp_path, "missing", parameters, chain_stimulus())
+
+
+@needs_icarus
+def test_model_reads_each_node_and_carries_outbufs_term(tmp_path):
+    modelbench.compile_model(tmp_path)
+    parameters = {**linear_parameters(), "inbuf_c3": -0.3, "out_k3": -0.2, "out_ks": 0.1, "f0_hz": 30e9}
+    rows = modelbench.run_model(tmp_path, "nodes", parameters, chain_stimulus())
+    columns = {name: rows[:, modelbench.COLUMNS.index(name)] for name in ("buffer", "base", "hold", "out")}
+
+    # inbuf's curve alone at its output, compressive
+    dbc, degrees = model.node_hd3(columns["buffer"], 31)
+    assert dbc == pytest.approx(model.curve_hd3_db([1.0, 0.0, -0.3, 0.0, 0.0], 0.15), abs=0.01)
+    assert degrees == pytest.approx(180, abs=0.1)
+
+    # outbuf's term on top of the hold nodes, which carry inbuf's third harmonic through the
+    # track response: the outputs' HD3 is the sum of the two
+    hold_dbc, hold_degrees = model.node_hd3(columns["hold"], 31)
+    amplitude = np.sqrt(2 * np.mean((columns["hold"] - np.mean(columns["hold"])) ** 2))
+    out_dbc, out_degrees = model.term_hd3(1.0, 0.0, -0.2, 0.1, amplitude)
+    expected = 10 ** (hold_dbc / 20) * np.exp(1j * math.radians(hold_degrees)) \
+        + 10 ** (out_dbc / 20) * np.exp(1j * math.radians(out_degrees))
+    dbc, degrees = model.node_hd3(columns["out"], 31)
+    assert dbc == pytest.approx(20 * math.log10(abs(expected)), abs=0.1)
+    assert degrees == pytest.approx(math.degrees(np.angle(expected)) % 360, abs=1)

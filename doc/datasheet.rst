@@ -280,8 +280,15 @@ with its testbench in ``model/ronhold_tb.sv``. It carries long records that the 
 cannot, such as the spectra below. Each stage is a few lines with its equation beside it:
 
 * inbuf's and efdiff's static curves, fifth-order polynomials fitted from a DC sweep of the
-  whole chain with the clock held in track, then a two-pole track response
-  (f0 and Q, fitted to the AC response from the pins to Q1's bases up to 14.5 GHz);
+  whole chain with the clock held in track, then a two-pole track response (f0 and Q, fitted
+  to the AC response from the source EMF to Q1's bases over 0.3 to 14.5 GHz, above the
+  self-heating sag). inbuf's curve is taken against the source EMF, not the pins, because the
+  pins carry an expansive third harmonic of their own. Each curve is scaled to its buffer's
+  AC gain at the tone, because self-heating raises inbuf's DC gain by 2.7 to 3.4 % and a
+  4.84375 GHz tone does not see it. efdiff's scale also takes out the two-pole's own
+  magnitude at the tone, so the model's gain from the EMF to the bases at the tone is the AC
+  run's. The model is driven with the EMF that puts 300 mVpp on the pins at the tone, as the
+  sfdr bench is;
 * the switched emitter followers, one per side, as equation (2) of the reference paper,
   v_h = v_b - V_T ln(1 + i_CH / I_T1) with i_CH = C_H dv_h/dt, solved at every 0.5 ps step.
   I_T1 is read from the core block's operating points (the current that the bases lose in hold
@@ -293,16 +300,27 @@ cannot, such as the spectra below. Each stage is a few lines with its equation b
   movement as a line in trim code, both fitted from one long transient hold at codes 0 and 15;
 * seeded Gaussian noise on each held value, sized from the input-referred noise of a .noise
   run in track (taken as the noise bench takes it) times the gain to the hold nodes;
-* outbuf's static curve from the same DC sweep.
+* outbuf as a term in the held value h and the followers' slope at the sampling instant,
+  out = g h + s x' + k2 h^2 + k3 h^3 + ks h^2 x', fitted to the outputs read at the read
+  delay in the same clocked core run, from its fifth hold phase on, because the outputs are
+  still settling before then. The slope terms carry what is left of the track phase in the
+  outputs at the read, and so set the phase of outbuf's third harmonic.
 
 The model bench (``model`` in the sign-off configuration) runs these block simulations through
 the sign-off netlist at its corner, with the core extracted, fits the parameters, runs the model
 on the same coherent 64-sample record as ``sfdr``, and simulates that transistor record again.
 The model's SFDR is taken with its noise term off, because the transistor record has no device
 noise. Equation (4) of the reference paper, the closed form of equation (2) for a sine, is
-printed beside the fitted terms from the same I_T1 and C_H. It reads about 5 dB above the third
-harmonic that the model's own followers give on the same sine. Both lie 12 dB or more below
-the track-to-hold term at every corner, so neither sets the SFDR.
+printed beside the fitted terms from the same I_T1 and C_H. The paper's A I_T1/2 holds for
+the differential amplitude, and the bench uses the amplitude at one follower, so A I_T1 stands
+in its place: D_HD3 = V_T i^3 / (12 I_T1^2 (A I_T1 + V_T i)) with i = 2 pi f A C_H. It then
+reads within 0.25 dB of the third harmonic that the model's own followers give on the same
+sine, and both lie far below the track-to-hold term at every corner, so neither sets the SFDR.
+The bench also prints the record's and the model's HD3, in dBc and degrees (180 degrees is a
+compressive curve), at the inbuf output, the Q1 bases, the hold nodes and the outputs, each
+read at the record's own instants. The record reads the Q1 bases in hold, where the R_L node
+carries the hold step, while the model's base signal is the track-mode one, so the two differ
+there by design; at the hold nodes and the outputs they agree within about 1 dB.
 
 .. model table begins (written by scripts/results_table.py)
 

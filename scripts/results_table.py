@@ -31,12 +31,20 @@ MODEL_FIGURES = (("model_sfdr_db", "Model SFDR dB"), ("sfdr_db", "Transistor SFD
                  ("sfdr_error_db", "Difference dB"), ("model_sfdr_noise_db", "Model SFDR, noise on, dB"),
                  ("track_bw_ghz", "Two-pole bandwidth GHz"), ("track_q", "Two-pole Q"),
                  ("inbuf_hd3_db", "inbuf HD3 dBc"), ("efdiff_hd3_db", "efdiff HD3 dBc"),
-                 ("outbuf_hd3_db", "outbuf HD3 dBc"), ("i_tail_ma", "I_T1 mA"), ("c_hold_ff", "C_H fF"),
+                 ("outbuf_hd3_db", "outbuf HD3 dBc"), ("outbuf_hd3_deg", "outbuf HD3 degrees"),
+                 ("i_tail_ma", "I_T1 mA"), ("c_hold_ff", "C_H fF"),
                  ("equation4_hd3_db", "Equation (4) HD3 dBc"), ("followers_hd3_db", "Followers HD3 dBc"),
                  ("t2h_hd3_db", "Track-to-hold HD3 dBc"), ("ft_code0_db", "Feedthrough, code 0, dB"),
                  ("ft_trimmed_db", "Feedthrough line at the code, dB"),
                  ("ft_code15_db", "Feedthrough, code 15, dB"), ("droop_model_mv", "Droop mV in 50 ps"),
                  ("noise_hold_uv", "Held noise uV rms"))
+# the record's and the model's third harmonic at four places along the chain
+for node, where in (("bufs", "inbuf output"), ("qbs", "Q1 bases"), ("holds", "hold nodes"),
+                    ("outs", "outputs")):
+    MODEL_FIGURES += ((f"hd3_record_{node}_dbc", f"Record HD3 at the {where}, dBc"),
+                      (f"hd3_record_{node}_deg", f"Record HD3 at the {where}, degrees"),
+                      (f"hd3_model_{node}_dbc", f"Model HD3 at the {where}, dBc"),
+                      (f"hd3_model_{node}_deg", f"Model HD3 at the {where}, degrees"))
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
 
@@ -157,7 +165,8 @@ def sheet_model(report):
         records[corner] = json.loads(path.read_text())["figures"]
     body = [[heading] + [f"{records[corner][name]:.4g}" for corner in CORNERS] for name, heading in MODEL_FIGURES]
     return ("The model bench of " + run_line(report) + ", at every corner with the core extracted. The "
-            "HD3 figures are at full scale and 4.84375 GHz, each for its block alone.\n\n"
+            "HD3 figures are at full scale and 4.84375 GHz, inbuf and efdiff each for the block "
+            "alone, outbuf as its fitted term at the hold nodes' amplitude.\n\n"
             + rst_table(["Figure", *CORNERS], body))
 
 

@@ -192,6 +192,60 @@ def feedthrough_db(t, x, frequency, track_window, hold_window):
     return 20 * math.log10(hold / track), phase
 
 
+def sampled_gain(t, pins, frequency, start, stop, times, samples):
+    """Held samples' amplitude at the tone over the pins' amplitude, negative when inverted.
+
+    The samples are fitted at their sampling instants (times) and the pins over [start, stop].
+    """
+    times = _vector("sample times", times, minimum=8)
+    samples = _vector("held samples", samples, length=len(times), minimum=8)
+    pin_amplitude, pin_phase = tone_fit(t, pins, frequency, start, stop)
+    angle = 2 * np.pi * frequency * times
+    solution, _ = _fit(times, samples, [np.cos(angle), np.sin(angle), np.ones_like(times)],
+                       np.ones_like(times), "sampled_gain")
+    held_amplitude = math.hypot(solution[0], solution[1])
+    if pin_amplitude == 0 or held_amplitude == 0:
+        raise MeasurementError("sampled_gain: no tone at the pins or in the held samples")
+
+    # The chain's delay turns the phase by well under 90 degrees at the tone, so the sign is
+    # only taken where the phase leaves no doubt.
+    phase = (math.degrees(math.atan2(-solution[1], solution[0])) - pin_phase + 180) % 360 - 180
+    if 70 < abs(phase) < 110:
+        raise MeasurementError(f"sampled_gain: the held samples are {phase:.0f} degrees from "
+                               "the pins, so the gain's sign is unknown")
+    return math.copysign(held_amplitude / pin_amplitude, 90 - abs(phase))
+
+
+def read_feedthrough(t, held, pins, starts, reads, gain):
+    """Signed ratio of the held value's change from each start to its read, against the pins'
+    change over the same interval times the track gain.
+
+    The fit carries an offset, so a droop that is the same in every hold phase does not count.
+    """
+    t = _time_axis(t)
+    held = _vector("held value", held, length=len(t))
+    pins = _vector("pins", pins, length=len(t))
+    starts = _vector("start times", starts, minimum=8)
+    reads = _vector("read times", reads, length=len(starts), minimum=8)
+    gain = _finite_number("gain", gain)
+    if gain == 0:
+        raise MeasurementError("read_feedthrough: the track gain is zero")
+    if np.any(reads <= starts):
+        raise MeasurementError("read_feedthrough: a read comes before its start")
+    held_change = read_at(t, held, reads) - read_at(t, held, starts)
+    pin_change = (read_at(t, pins, reads) - read_at(t, pins, starts)) * gain
+    # under a nanovolt is rounding, not movement
+    if np.ptp(held_change) < 1e-9:
+        raise MeasurementError("read_feedthrough: the held value does not move between the "
+                               "starts and the reads")
+    if np.ptp(pin_change) < 1e-9:
+        raise MeasurementError("read_feedthrough: the pins do not move between the starts "
+                               "and the reads")
+    solution, _ = _fit(starts, held_change, [pin_change, np.ones_like(starts)],
+                       np.ones_like(starts), "read_feedthrough")
+    return float(solution[0])
+
+
 # hold node
 
 def droop_mv(t, v, crossing, start=15e-12, stop=40e-12, hold=50e-12):
@@ -202,6 +256,16 @@ def droop_mv(t, v, crossing, start=15e-12, stop=40e-12, hold=50e-12):
     solution, _ = _fit(times, v[keep], [np.ones_like(times), times - times.mean()],
                        _trapezoid_weights(times), "droop_mv")
     return abs(solution[1] * hold) * 1e3
+
+
+def excursion_mv(t, v, crossing, start=15e-12, stop=40e-12):
+    """Peak-to-peak of v over [crossing + start, crossing + stop], in mV."""
+    t = _time_axis(t)
+    v = _vector("hold node", v, length=len(t))
+    low, high = crossing + start, crossing + stop
+    keep = _window(t, low, high, 2, "excursion_mv")
+    values = np.concatenate((v[keep], np.interp([low, high], t, v)))
+    return float(np.ptp(values)) * 1e3
 
 
 def q1_off_margin(t, junctions, hold_windows, track_windows):
@@ -324,24 +388,59 @@ def gain_db(freq, gain):
     return 20 * math.log10(gain[0])
 
 
-def bandwidth_ghz(freq, gain):
-    """Half-power point relative to the gain at the first frequency."""
+def flat_band(freq, gain, low, high):
+    """Mean gain magnitude over the points from low to high."""
     freq, gain = _response(freq, gain)
-    relative = 20 * np.log10(np.maximum(gain / gain[0], 1e-300))
+    keep = (freq >= low) & (freq <= high)
+    if np.count_nonzero(keep) < 3:
+        raise MeasurementError(f"flat_band: {np.count_nonzero(keep)} points from {low:.4g} to "
+                               f"{high:.4g} Hz, at least 3 needed")
+    return float(np.mean(gain[keep]))
+
+
+def gain_at(freq, gain, frequency):
+    """Gain magnitude at one frequency, interpolated in log frequency."""
+    freq, gain = _response(freq, gain)
+    if not freq[0] * (1 - 1e-9) <= frequency <= freq[-1] * (1 + 1e-9):
+        raise MeasurementError(f"gain_at: {frequency:.4g} Hz is outside the sweep "
+                               f"{freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    return float(np.interp(math.log(frequency), np.log(freq), gain))
+
+
+def bandwidth_ghz(freq, gain, reference=None, above=None):
+    """Half-power point relative to reference, the first one above frequency `above`.
+
+    The reference defaults to the gain at the first frequency.
+    """
+    freq, gain = _response(freq, gain)
+    reference = gain[0] if reference is None else _finite_number("reference gain", reference)
+    if reference <= 0:
+        raise MeasurementError("bandwidth_ghz: the reference gain is not positive")
+    relative = 20 * np.log10(np.maximum(gain / reference, 1e-300))
     limit = -10 * math.log10(2)
-    below = np.nonzero(relative < limit)[0]
+    below = np.nonzero((relative < limit) & (freq > (freq[0] if above is None else above)))[0]
     if len(below) == 0:
         raise MeasurementError(
             f"bandwidth_ghz: the gain stays within 3 dB up to {freq[-1]:.6g} Hz")
     k = below[0]
+    if k == 0 or relative[k - 1] < limit:
+        raise MeasurementError(f"bandwidth_ghz: the gain is already 3 dB down at {freq[k]:.6g} Hz")
     fraction = (limit - relative[k - 1]) / (relative[k] - relative[k - 1])
     log_freq = math.log10(freq[k - 1]) + fraction * (math.log10(freq[k]) - math.log10(freq[k - 1]))
     return 10 ** log_freq / 1e9
 
 
-def peaking_db(freq, gain):
+def peaking_db(freq, gain, reference=None, above=None):
+    """Largest gain above frequency `above` against reference, 0 when it never rises above it."""
     freq, gain = _response(freq, gain)
-    return max(20 * math.log10(gain.max() / gain[0]), 0.0)
+    reference = gain[0] if reference is None else _finite_number("reference gain", reference)
+    if reference <= 0:
+        raise MeasurementError("peaking_db: the reference gain is not positive")
+    if above is not None:
+        gain = gain[freq > above]
+        if len(gain) == 0:
+            raise MeasurementError(f"peaking_db: no point above {above:.4g} Hz")
+    return max(20 * math.log10(gain.max() / reference), 0.0)
 
 
 # noise and power
@@ -370,25 +469,51 @@ def mean_power_mw(t, v, i, start, stop):
 
 # device stress
 
+def _terminal(vectors, net, what):
+    if net.lower() in GROUND_NETS:
+        return 0.0
+    try:
+        return np.asarray(vectors[f"v({net})"], dtype=float)
+    except KeyError:
+        raise MeasurementError(f"{what}: no voltage for net {net}") from None
+
+
+def device_extreme(vectors, devices, quantity, largest=True, where=None):
+    """Largest (or least) V_CE or V_BC of the devices, with the worst device's name.
+
+    where, when given, is a boolean vector that picks the samples (a clock phase).
+    """
+    what = f"{quantity} of the devices"
+    if quantity not in ("vce", "vbc"):
+        raise MeasurementError(f"device_extreme: unknown quantity {quantity}")
+    if not devices:
+        raise MeasurementError(f"{what}: no devices")
+    worst, worst_name = None, None
+    for device in devices:
+        collector = _terminal(vectors, device.collector, what)
+        if quantity == "vce":
+            value = collector - _terminal(vectors, device.emitter, what)
+        else:
+            if device.base is None:
+                raise MeasurementError(f"{what}: {device.name} has no base net")
+            value = _terminal(vectors, device.base, what) - collector
+        value = np.atleast_1d(value)
+        if where is not None:
+            mask = np.asarray(where, dtype=bool)
+            if value.size == 1:
+                value = np.broadcast_to(value, mask.shape)
+            if mask.shape != value.shape:
+                raise MeasurementError(f"{what}: the phase has {mask.size} samples and "
+                                       f"{device.name} {value.size}")
+            value = value[mask]
+        if value.size == 0 or not np.all(np.isfinite(value)):
+            raise MeasurementError(f"{what}: no finite {quantity} for {device.name}")
+        extreme = float(np.max(value) if largest else np.min(value))
+        if worst is None or (extreme > worst if largest else extreme < worst):
+            worst, worst_name = extreme, device.name
+    return worst, worst_name
+
+
 def max_vce(vectors, devices):
     """Largest collector-emitter voltage over the record, with the device's name."""
-    if not devices:
-        raise MeasurementError("max_vce: no devices")
-
-    def voltage(net):
-        if net.lower() in GROUND_NETS:
-            return 0.0
-        try:
-            return np.asarray(vectors[f"v({net})"], dtype=float)
-        except KeyError:
-            raise MeasurementError(f"max_vce: no voltage for net {net}") from None
-
-    worst, worst_name = -math.inf, None
-    for device in devices:
-        vce = np.asarray(voltage(device.collector) - voltage(device.emitter))
-        if vce.size == 0 or not np.all(np.isfinite(vce)):
-            raise MeasurementError(f"max_vce: no finite Vce for {device.name}")
-        peak = float(np.max(vce))
-        if peak > worst:
-            worst, worst_name = peak, device.name
-    return worst, worst_name
+    return device_extreme(vectors, devices, "vce")

@@ -1,7 +1,7 @@
 """HBT instances of a simulated deck, with their nets as ngspice names them."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 HBT_MODELS = ("npn13g2", "npn13g2l", "npn13g2v")
@@ -18,6 +18,9 @@ class Hbt:
     name: str
     collector: str
     emitter: str
+    # The base came later than the other nets and is left out of comparisons, so a
+    # device written with its collector and emitter alone still matches.
+    base: str = field(default=None, compare=False)
 
 
 @dataclass
@@ -162,7 +165,7 @@ def _flatten(instances, port_map, prefix, subcircuits, global_nets, hbts, depth)
         if model in HBT_MODELS:
             if len(nodes) < 3:
                 raise NetlistError(f"HBT {path} has {len(nodes)} nodes, expected c b e bn")
-            hbts.append(Hbt(path, net_name(nodes[0]), net_name(nodes[2])))
+            hbts.append(Hbt(path, net_name(nodes[0]), net_name(nodes[2]), net_name(nodes[1])))
             continue
         subcircuit = subcircuits.get(model)
         if subcircuit is None:

@@ -41,10 +41,29 @@ FT_HOLD_GAP_PS = 100.0
 FT_PERIODS = 2
 NOISE_BAND_HZ = (10e6, 10e9)
 TRIM_ENDS = (0, 15)
+# Self-heating lifts the gain over the first few hundred MHz, so the track bandwidth is
+# referred to the flat band above it, and the sag below it is printed on its own.
+FLAT_BAND_HZ = (0.3e9, 1e9)
+SAG_HZ = 10e6
 ACQ_FINAL_CYCLES = 10
 ACQ_MIN_STEP_MV = 100.0
 
 Q1_DEVICES = ("xdut.xcore.xq1p", "xdut.xcore.xq1n")
+FT_READ_START_PS = 15.0
+
+# devices whose junctions sfdr prints in each phase of the core clock
+CORE_GROUPS = {"q3": ("xdut.xcore.xq3p", "xdut.xcore.xq3n"),
+               "q5": ("xdut.xcore.xq5p", "xdut.xcore.xq5n"),
+               "q7": ("xdut.xcore.xq7p", "xdut.xcore.xq7n"),
+               "qd": ("xdut.xcore.xqdp", "xdut.xcore.xqdn")}
+LOAD_PAIRS = tuple(f"xload{load}.xq{side}" for load in range(1, 5) for side in (1, 2))
+
+# one channel of the four-way interleaved version, figures over its last frames
+DUTY_FRAME = 400e-12
+DUTY_TRACK = 50e-12
+DUTY_FRAMES = 16
+DUTY_BLOCKS = ("xcore.", "xef.")
+DUTY_Q1 = ("xcore.xq1p", "xcore.xq1n")
 TRACK_HBT_VECTORS = ("xq3p.qnpn13g2[ic]", "xq3n.qnpn13g2[ic]")
 
 PS = 1e-12
@@ -63,6 +82,11 @@ def pin_clock(plot):
 
 def core_clock(plot):
     return plot["v(xdut.ckp)"] - plot["v(xdut.ckn)"]
+
+
+def core_clock_top(plot):
+    """The core clock of a block bench, where the core sits at the top of the deck."""
+    return plot["v(ckp)"] - plot["v(ckn)"]
 
 
 def settle_cycles():
@@ -117,6 +141,63 @@ def core_edges(t, plot, start, stop, what):
     return edges
 
 
+def pick_hbts(hbts, names, deck):
+    """The named devices of a deck's HBTs, in the order given; a missing one is an error."""
+    found = {hbt.name: hbt for hbt in hbts}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{deck} yields no HBT {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def stress_figures(plot, hbts, deck):
+    """Forward V_BC of the steering, cascode and driver HBTs in each phase, the drivers' V_CE
+    and the comparator loads' least V_CE."""
+    track = core_clock(plot) > 0
+    hold = core_clock(plot) < 0
+    if not np.any(track) or not np.any(hold):
+        raise BenchError("the core clock does not pass through both phases in the record")
+
+    figures, worst = [], []
+    for group, names in CORE_GROUPS.items():
+        devices = pick_hbts(hbts, names, deck)
+        names_by_phase = []
+        for phase, where in (("track", track), ("hold", hold)):
+            value, name = measure.device_extreme(plot, devices, "vbc", where=where)
+            figures.append((f"vbc_{phase}_max_{group}_v", value))
+            names_by_phase.append(name)
+        worst.append(f"largest V_BC of {group}: {names_by_phase[0]} in track, "
+                     f"{names_by_phase[1]} in hold")
+
+    drivers = pick_hbts(hbts, CORE_GROUPS["qd"], deck)
+    least, least_name = measure.device_extreme(plot, drivers, "vce", largest=False, where=track)
+    most, most_name = measure.device_extreme(plot, drivers, "vce", where=hold)
+    loads = pick_hbts(hbts, LOAD_PAIRS, deck)
+    load, load_name = measure.device_extreme(plot, loads, "vce", largest=False)
+    figures += [("vce_track_min_qd_v", least), ("vce_hold_max_qd_v", most),
+                ("vce_min_load_v", load)]
+    worst += [f"drivers: least V_CE in track {least_name}, largest V_CE in hold {most_name}",
+              f"least V_CE of the comparator loads: {load_name}"]
+    return figures + worst
+
+
+def read_feedthrough_figures(plot, pin_edges, core, start, stop):
+    """Feedthrough from 15 ps after each core crossing to the read instant, against the pins."""
+    t = plot["time"]
+    held = plot["v(xdut.holdp)"] - plot["v(xdut.holdn)"]
+    pins = plot["v(inp)"] - plot["v(inn)"]
+    if np.any(np.abs(core - pin_edges) > PERIOD / 2):
+        raise BenchError("the core's crossings do not pair with the pins' crossings")
+    reads = pin_edges + READ_DELAY_PS * PS
+    gain = measure.sampled_gain(t, pins, SFDR_TONE_HZ, start, stop, core,
+                                measure.read_at(t, held, reads))
+    ratio = measure.read_feedthrough(t, held, pins, core + FT_READ_START_PS * PS, reads, gain)
+    if ratio == 0:
+        raise BenchError("the fitted feedthrough at the read instant is exactly zero")
+    return [("ft_read_db", 20 * math.log10(abs(ratio))), ("ft_read_ratio", ratio),
+            ("track_gain", gain)]
+
+
 def q1_figures(plot, holds, tracks):
     junctions = [(plot["v(xdut.qbp)"], plot["v(xdut.holdp)"]),
                  (plot["v(xdut.qbn)"], plot["v(xdut.holdn)"])]
@@ -168,16 +249,21 @@ def bench_sfdr(folder):
     for device in Q1_DEVICES:
         if device not in names:
             raise BenchError(f"run.sp yields no HBT {device}, so vce_max_v would miss devices")
-    vce, worst = measure.max_vce(plot.window(start, stop), hbts)
+    record = plot.window(start, stop)
+    vce, worst = measure.max_vce(record, hbts)
 
-    holds, tracks = q1_windows(t, plot, core_edges(t, plot, start, stop, "sfdr"))
-    return [("sfdr_db", sfdr_at(READ_DELAY_PS)),
-            ("sfdr_early_db", sfdr_at(READ_DELAY_PS - READ_SPREAD_PS)),
-            ("sfdr_late_db", sfdr_at(READ_DELAY_PS + READ_SPREAD_PS)),
-            ("power_mw", measure.mean_power_mw(t, plot["v(vcc)"], plot["i(vvcc)"], start, stop)),
-            ("vce_max_v", vce),
-            f"worst HBT: {worst}",
-            ("pin_vpp_mv", pin_vpp)] + q1_figures(plot, holds, tracks)
+    core = core_edges(t, plot, start, stop, "sfdr")
+    holds, tracks = q1_windows(t, plot, core)
+    return ([("sfdr_db", sfdr_at(READ_DELAY_PS)),
+             ("sfdr_early_db", sfdr_at(READ_DELAY_PS - READ_SPREAD_PS)),
+             ("sfdr_late_db", sfdr_at(READ_DELAY_PS + READ_SPREAD_PS)),
+             ("power_mw", measure.mean_power_mw(t, plot["v(vcc)"], plot["i(vvcc)"], start, stop)),
+             ("vce_max_v", vce),
+             f"worst HBT: {worst}",
+             ("pin_vpp_mv", pin_vpp)]
+            + q1_figures(plot, holds, tracks)
+            + read_feedthrough_figures(plot, edges, core, start, stop)
+            + stress_figures(record, hbts, "run.sp"))
 
 
 def _holdft_run(path, output):
@@ -223,6 +309,7 @@ def _droop_run(path):
     start, stop = DROOP_WINDOW_PS[0] * PS, DROOP_WINDOW_PS[1] * PS
     differential = max(measure.droop_mv(t, holdp - holdn, edge, start, stop, PERIOD / 2)
                        for edge in edges)
+    excursion = max(measure.excursion_mv(t, holdp - holdn, edge, start, stop) for edge in edges)
     common = max(measure.droop_mv(t, (holdp + holdn) / 2, edge, start, stop, PERIOD / 2)
                  for edge in edges)
     track_hbts = [plot[plot.find(vector)] for vector in TRACK_HBT_VECTORS]
@@ -230,21 +317,23 @@ def _droop_run(path):
                                                        for edge in edges])
     pins = measure.mean_level_mv(t, plot["v(inp)"] - plot["v(inn)"], edges[0],
                                  edges[0] + DROOP_CROSSINGS * PERIOD)
-    return differential, common, offtrack, pins
+    return differential, common, offtrack, pins, excursion
 
 
 def bench_droop(folder):
     """Differential droop at +150 mV and at -150 mV at the pins, the larger of the two."""
     figures = {}
     for polarity, sign in (("pos", 1), ("neg", -1)):
-        differential, common, offtrack, pins = _droop_run(folder / f"droop_{polarity}.raw")
+        differential, common, offtrack, pins, excursion = _droop_run(
+            folder / f"droop_{polarity}.raw")
         if abs(pins - sign * DROOP_PIN_MV) > DROOP_PIN_TOLERANCE_MV:
             raise BenchError(f"droop_{polarity}.raw: the pins see {pins:.1f} mV, not "
                              f"{sign * DROOP_PIN_MV:+.0f} mV")
-        figures[polarity] = (differential, common, offtrack, pins)
+        figures[polarity] = (differential, common, offtrack, pins, excursion)
     return [("droop_mv", max(figures["pos"][0], figures["neg"][0])),
             ("droop_pos_mv", figures["pos"][0]),
             ("droop_neg_mv", figures["neg"][0]),
+            ("droop_pp_mv", max(figures["pos"][4], figures["neg"][4])),
             ("cm_droop_mv", max(figures["pos"][1], figures["neg"][1])),
             ("offtrack_ua", max(figures["pos"][2], figures["neg"][2])),
             ("pin_diff_pos_mv", figures["pos"][3]),
@@ -283,17 +372,26 @@ def _ac_plot(path):
     return plot
 
 
+def _track_response(path):
+    plot = _ac_plot(path)
+    return plot["frequency"], plot["v(outp)"] - plot["v(outn)"]
+
+
 def bench_track(folder):
-    plot = _ac_plot(folder / "track.raw")
-    freq, gain = plot["frequency"], plot["v(outp)"] - plot["v(outn)"]
-    figures = [("bw_ghz", measure.bandwidth_ghz(freq, gain)),
-               ("peaking_db", measure.peaking_db(freq, gain)),
-               ("gain_db", measure.gain_db(freq, gain))]
+    """Bandwidth and peaking against the flat band, and the low-frequency gain against it."""
+    freq, gain = _track_response(folder / "track.raw")
+    flat = measure.flat_band(freq, gain, *FLAT_BAND_HZ)
+    figures = [("bw_ghz", measure.bandwidth_ghz(freq, gain, flat, FLAT_BAND_HZ[0])),
+               ("peaking_db", measure.peaking_db(freq, gain, flat, FLAT_BAND_HZ[1])),
+               ("gain_db", measure.gain_db(freq, gain)),
+               ("lf_sag_db", 20 * math.log10(measure.gain_at(freq, gain, SAG_HZ) / flat))]
 
     # both ends of the trim array, to show that the code does not move the bandwidth
     for code in TRIM_ENDS:
-        plot = _ac_plot(folder / f"track{code}.raw")
-        figures.append((f"bw_code{code}_ghz", measure.bandwidth_ghz(plot["frequency"], plot["v(outp)"] - plot["v(outn)"])))
+        freq, gain = _track_response(folder / f"track{code}.raw")
+        flat = measure.flat_band(freq, gain, *FLAT_BAND_HZ)
+        figures.append((f"bw_code{code}_ghz",
+                        measure.bandwidth_ghz(freq, gain, flat, FLAT_BAND_HZ[0])))
     return figures
 
 
@@ -341,6 +439,45 @@ def bench_step(folder):
     return [("overshoot_pct", measure.overshoot_pct(t, plot["v(bufp)"] - plot["v(bufn)"], t_step))]
 
 
+def bench_duty(folder):
+    """Largest V_CE of the core and efdiff, and cq's mean drop, over the last frames of a
+    core that tracks 50 ps in every 400 ps."""
+    plot = read_plot(folder / "duty.raw")
+    t = plot["time"]
+    clock = core_clock_top(plot)
+    rising = measure.crossings(t, clock, falling=False)
+    falling = measure.crossings(t, clock, falling=True)
+    if len(rising) < DUTY_FRAMES + 1:
+        raise BenchError(f"duty: {len(rising)} hold-to-track crossings in the record, "
+                         f"{DUTY_FRAMES + 1} needed")
+    rising = rising[-(DUTY_FRAMES + 1):]
+    if np.max(np.abs(np.diff(rising) - DUTY_FRAME)) > 0.02 * DUTY_FRAME:
+        raise BenchError(f"duty: the frames are not {DUTY_FRAME / PS:.0f} ps apart")
+    tracks = []
+    for begin, end in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > begin) & (falling < end)]
+        if len(inside) != 1:
+            raise BenchError(f"duty: {len(inside)} track-to-hold crossings in the frame at "
+                             f"{begin:.6g} s, exactly one expected")
+        tracks.append(inside[0] - begin)
+    track = float(np.mean(tracks))
+    if abs(track - DUTY_TRACK) > 0.2 * DUTY_TRACK:
+        raise BenchError(f"duty: the core tracks for {track / PS:.1f} ps, not {DUTY_TRACK / PS:.0f}")
+
+    hbts = find_hbts(folder / "run.sp")
+    followers = pick_hbts(hbts, DUTY_Q1, "run.sp")
+    devices = [hbt for hbt in hbts if hbt.name.startswith(DUTY_BLOCKS)]
+    start, stop = rising[0], rising[-1]
+    record = plot.window(start, stop)
+    vce, worst = measure.max_vce(record, devices)
+    q1, q1_worst = measure.max_vce(record, followers)
+    drop = measure.mean_level_mv(t, plot["v(vcc)"] - plot["v(xcore.cq)"], start, stop) / 1e3
+    return [("vce_max_v", vce), f"worst HBT: {worst}",
+            ("q1_vce_max_v", q1), f"worst Q1: {q1_worst}",
+            ("cq_drop_v", drop), ("track_ps", track / PS), ("frames", DUTY_FRAMES),
+            ("devices", len(devices))]
+
+
 BENCHES = {
     "function": bench_function,
     "sfdr": bench_sfdr,
@@ -352,6 +489,7 @@ BENCHES = {
     "sparam": bench_sparam,
     "noise": bench_noise,
     "step": bench_step,
+    "duty": bench_duty,
 }
 
 

@@ -377,3 +377,132 @@ def test_max_vce_in_both_orders():
     vectors["v(xdut.tail)"] = np.full(len(t), 1.6)
     for devices in ([follower, tail], [tail, follower]):
         assert measure.max_vce(vectors, devices) == ("xdut.xtail", pytest.approx(1.6))[::-1]
+
+
+# junctions by phase
+
+def test_device_extreme_by_phase_in_both_orders():
+    t = np.linspace(0, 1e-9, 101)
+    track = np.sin(2 * np.pi * 5e9 * t) > 0
+    vectors = {"v(ckn)": np.full(len(t), 2.4),
+               "v(casp)": np.where(track, 2.2, 1.8),
+               "v(casn)": np.where(track, 2.0, 1.9),
+               "v(tail)": np.full(len(t), 1.0)}
+    steering_p = Hbt("xq5p", "casp", "tail", "ckn")
+    steering_n = Hbt("xq5n", "casn", "tail", "ckn")
+    for devices in ([steering_p, steering_n], [steering_n, steering_p]):
+        assert measure.device_extreme(vectors, devices, "vbc", where=track) == (
+            pytest.approx(0.4), "xq5n")
+        assert measure.device_extreme(vectors, devices, "vbc", where=~track) == (
+            pytest.approx(0.6), "xq5p")
+        assert measure.device_extreme(vectors, devices, "vce", largest=False, where=~track) == (
+            pytest.approx(0.8), "xq5p")
+        assert measure.device_extreme(vectors, devices, "vce", largest=False) == (
+            pytest.approx(0.8), "xq5p")
+
+
+def test_device_extreme_rejects_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    vectors = {"v(c)": np.full(len(t), 2.0), "v(b)": np.full(len(t), 1.5)}
+    with pytest.raises(MeasurementError, match="no base net"):
+        measure.device_extreme(vectors, [Hbt("xq", "c", "0")], "vbc")
+    with pytest.raises(MeasurementError, match="no voltage for net e"):
+        measure.device_extreme(vectors, [Hbt("xq", "c", "e", "b")], "vce")
+    with pytest.raises(MeasurementError, match="phase has 5 samples"):
+        measure.device_extreme(vectors, [Hbt("xq", "c", "0", "b")], "vbc",
+                               where=np.ones(5, dtype=bool))
+    with pytest.raises(MeasurementError, match="no finite"):
+        measure.device_extreme(vectors, [Hbt("xq", "c", "0", "b")], "vbc",
+                               where=np.zeros(len(t), dtype=bool))
+    with pytest.raises(MeasurementError, match="no devices"):
+        measure.device_extreme(vectors, [], "vce")
+
+
+# feedthrough at the read instant
+
+def held_record(ratio, gain=-1.5, droop=2e-3, delay=6e-12):
+    """Pins, a held differential with a known feedthrough from 15 ps after each crossing,
+    and the crossings and reads of 64 hold phases."""
+    t = jittered_grid(7e-9, 0.5e-12, seed=9)
+    omega = 2 * np.pi * TONE_HZ
+
+    def pins(times):
+        return 0.15 * np.cos(omega * times + 0.4)
+
+    crossings = 0.3e-9 + 100e-12 * np.arange(64)
+    phase = np.mod(t - 0.3e-9, 100e-12)
+    crossing = t - phase
+    fed = np.where(phase > 15e-12, ratio * gain * (pins(t) - pins(crossing + 15e-12)), 0.0)
+    held = np.where(phase < 50e-12, gain * pins(crossing - delay) + fed - droop * phase / 50e-12,
+                    gain * pins(t - delay))
+    return t, held, pins(t), crossings, crossings + 38e-12
+
+
+@pytest.mark.parametrize("ratio", [0.0316, -0.0316, 0.01, -0.01])
+def test_read_feedthrough_known_ratio(ratio):
+    t, held, pins, crossings, reads = held_record(ratio)
+    gain = measure.sampled_gain(t, pins, TONE_HZ, 0.3e-9, 6.7e-9, crossings,
+                                measure.read_at(t, held, reads))
+    assert gain == pytest.approx(-1.5, rel=0.03)
+    found = measure.read_feedthrough(t, held, pins, crossings + 15e-12, reads, gain)
+    assert db(abs(found)) == pytest.approx(db(abs(ratio)), abs=0.5)
+    assert math.copysign(1, found) == math.copysign(1, ratio)
+    # with the true gain, only the interpolation across the kink at 15 ps is left
+    assert measure.read_feedthrough(t, held, pins, crossings + 15e-12, reads, -1.5) == (
+        pytest.approx(ratio, rel=0.01))
+
+
+def test_sampled_gain_sign():
+    t, held, pins, crossings, reads = held_record(0.0, gain=1.2)
+    assert measure.sampled_gain(t, pins, TONE_HZ, 0.3e-9, 6.7e-9, crossings,
+                                measure.read_at(t, held, reads)) == pytest.approx(1.2, rel=1e-3)
+    # a quarter period late, the sign cannot be told
+    t, held, pins, crossings, reads = held_record(0.0, delay=0.25 / TONE_HZ)
+    with pytest.raises(MeasurementError, match="sign is unknown"):
+        measure.sampled_gain(t, pins, TONE_HZ, 0.3e-9, 6.7e-9, crossings,
+                             measure.read_at(t, held, reads))
+
+
+def test_read_feedthrough_rejects_a_still_hold_and_swapped_reads():
+    t, held, pins, crossings, reads = held_record(0.0, droop=0.0)
+    with pytest.raises(MeasurementError, match="does not move"):
+        measure.read_feedthrough(t, held, pins, crossings + 15e-12, reads, -1.5)
+    t, held, pins, crossings, reads = held_record(0.01)
+    with pytest.raises(MeasurementError, match="before its start"):
+        measure.read_feedthrough(t, held, pins, reads, crossings + 15e-12, -1.5)
+    with pytest.raises(MeasurementError, match="does not increase"):
+        measure.read_feedthrough(t[::-1], held, pins, crossings + 15e-12, reads, -1.5)
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.read_feedthrough(t, np.where(t > 1e-9, np.nan, held), pins,
+                                 crossings + 15e-12, reads, -1.5)
+
+
+# hold excursion
+
+def test_excursion_of_a_wiggle_on_a_ramp():
+    t = jittered_grid(200e-12, 0.1e-12, seed=5)
+    crossing = 50e-12
+    since = t - crossing
+    inside = np.clip((since - 15e-12) / 25e-12, 0, 1)
+    v = 1.2 - 2e-3 * since / 50e-12 + 0.4e-3 * np.sin(2 * np.pi * inside) + 0.1 * (since < 12e-12)
+    fine = np.linspace(0, 1, 100001)
+    expected = np.ptp(-2e-3 * (15e-12 + 25e-12 * fine) / 50e-12 + 0.4e-3 * np.sin(2 * np.pi * fine))
+    assert measure.excursion_mv(t, v, crossing) == pytest.approx(expected * 1e3, abs=2e-3)
+    assert measure.excursion_mv(t, -v, crossing) == pytest.approx(expected * 1e3, abs=2e-3)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.excursion_mv(t, v, 180e-12)
+
+
+# flat band
+
+def test_flat_band_and_gain_at():
+    freq = np.logspace(7, 11, 161)
+    gain = np.where(freq < 0.1e9, 0.95, 1.0) / (1 + 1j * freq / 20e9)
+    assert measure.flat_band(freq, gain, 0.3e9, 1e9) == pytest.approx(0.9994, abs=3e-4)
+    assert measure.gain_at(freq, gain, 10e6) == pytest.approx(0.95, abs=1e-6)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        measure.gain_at(freq, gain, 1e6)
+    with pytest.raises(MeasurementError, match="at least 3 needed"):
+        measure.flat_band(freq, gain, 0.3e9, 0.31e9)
+    with pytest.raises(MeasurementError, match="already 3 dB down"):
+        measure.bandwidth_ghz(freq, np.where(freq < 0.1e9, 0.5, 1.0), reference=1.0, above=0)

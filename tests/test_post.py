@@ -129,9 +129,53 @@ def q1_junction(t, hold_node, vbe_hold, vbe_track):
     return hold_node + vbe
 
 
-def write_sfdr(folder, pin_amplitude=0.15, worst_follower="p", q1_larger="n", hd2=-50, hd3=-45):
-    for path in NETLIST_CASE.iterdir():
-        shutil.copy(path, folder)
+SFDR_DECK = """* sfdr run folder case, shaped like the chain's run.sp
+.lib /pdk/models/cornerHBT.lib hbt_typ
+.include cells.spice
+vvcc vcc 0 3.3
+xdut inp inn ckinp ckinn outp outn vcc 0 ronhold_top
+xload1 outp outn vcl 0 ronhold_cmpload
+xload2 outp outn vcl 0 ronhold_cmpload
+xload3 outp outn vcl 0 ronhold_cmpload
+xload4 outp outn vcl 0 ronhold_cmpload
+.end
+"""
+
+SFDR_CELLS = """* cells of the sfdr case
+.subckt ronhold_top inp inn ckinp ckinn outp outn vcc gnd
+xcore qbp qbn holdp holdn ckp ckn vcc gnd ronhold_core
+.ends ronhold_top
+.subckt ronhold_core inp inn holdp holdn ckp ckn vcc gnd
+XQ1p cq inp holdp gnd npn13g2 nx=6
+XQ1n cq inn holdn gnd npn13g2 nx=6
+XQ3p holdp ckp tailp gnd npn13g2 nx=6
+XQ3n holdn ckp tailn gnd npn13g2 nx=6
+XQ5p casp ckn tailp gnd npn13g2 nx=6
+XQ5n casn ckn tailn gnd npn13g2 nx=6
+XQ7p inp vcas casp gnd npn13g2 nx=6
+XQ7n inn vcas casn gnd npn13g2 nx=6
+XQDp cdp inn drvp gnd npn13g2 nx=2
+XQDn cdn inp drvn gnd npn13g2 nx=2
+.ends ronhold_core
+.subckt ronhold_cmpload inp inn vcc gnd
+XQ1 c1 inp e gnd npn13G2 nx=1
+XQ2 c2 inn e gnd npn13G2 nx=1
+.ends ronhold_cmpload
+"""
+
+# V_BC (track, hold) of the hold-side steering HBTs and (V_BE, V_BC) of the drivers in each
+# phase, p then n
+STEERING_VBC = ((0.20, 0.60), (0.30, 0.50))
+DRIVER_TRACK = ((0.85, 0.55), (0.80, 0.62))
+DRIVER_HOLD = ((0.30, -1.00), (0.45, -0.80))
+# least V_CE of each comparator load pair, xload1.xq1, xload1.xq2, xload2.xq1, ...
+LOAD_VCE = (0.50, 0.45, 0.40, 0.35, 0.30, 0.19, 0.33, 0.44)
+
+
+def write_sfdr(folder, pin_amplitude=0.15, worst_follower="p", q1_larger="n", hd2=-50, hd3=-45,
+               ft_ratio=10 ** (-30 / 20), gain=-1.5, droop_mv=2.0, swap_stress=False):
+    (folder / "run.sp").write_text(SFDR_DECK)
+    (folder / "cells.spice").write_text(SFDR_CELLS)
     t = jittered_grid(8.3e-9, 0.5e-12, seed=2)
     omega = 2 * np.pi * SFDR_TONE
     settled = t >= 1.6e-9
@@ -147,38 +191,91 @@ def write_sfdr(folder, pin_amplitude=0.15, worst_follower="p", q1_larger="n", hd
     # the output holds until 5 ps past the core's next edge, so the late read still sees a held value
     difference = np.where(core_phase(t) < PERIOD / 2 + 5e-12, tone(t - core_phase(t)), tracked(t))
     outp, outn = split(difference, 2.2)
-    inp, inn = split(pin_amplitude * np.cos(omega * t), 2.5)
+
+    def pins(times):
+        return pin_amplitude * np.cos(omega * times)
+
+    inp, inn = split(pins(t), 2.5)
 
     # supply: a 10 GHz ripple that averages out, and more current while settling
     ripple = 0.01 * np.sin(2 * np.pi * 10e9 * t)
     supply_current = -np.where(settled, 0.07 + ripple, 0.1)
     supply_voltage = 3.3 + 0.001 * np.cos(2 * np.pi * 10e9 * t)
 
-    # hold nodes, with a deep dip while settling that the record must leave out
-    swing = 0.06 * np.cos(omega * t)
-    holdp = (1.90 if worst_follower == "p" else 1.92) + swing
-    holdn = (1.92 if worst_follower == "p" else 1.90) - swing
+    # Hold nodes: the pins 6 ps late times the gain in track; in hold the sample, a droop of
+    # droop_mv per hold phase, and from 15 ps on the pins' movement times ft_ratio and the gain.
+    # A deep dip while settling must stay out of the record.
+    phase = core_phase(t)
+    crossing = t - phase
+    start = crossing + 15e-12
+    fed = np.where(phase > 15e-12, ft_ratio * gain * (pins(t) - pins(start)), 0.0)
+    held = np.where(phase < PERIOD / 2,
+                    gain * pins(crossing - 6e-12) + fed - droop_mv * 1e-3 * phase / 50e-12,
+                    gain * pins(t - 6e-12))
+    common = 1.90 if worst_follower == "p" else 1.92
+    holdp = common + held / 2
+    holdn = 3.82 - common - held / 2
     holdp = np.where((t > 0.5e-9) & (t < 0.6e-9), 1.0, holdp)
 
     # Q1: the larger hold V_BE and the smaller track V_BE on the side named by q1_larger
     hold_p, hold_n = (0.30, 0.33) if q1_larger == "n" else (0.33, 0.30)
     track_p, track_n = (0.90, 0.88) if q1_larger == "n" else (0.88, 0.90)
+    qbp = q1_junction(t, holdp, hold_p, track_p)
+    qbn = q1_junction(t, holdn, hold_n, track_n)
+
+    # steering, cascode and driver junctions, level by phase
+    core_clock = clock(t, FIRST_FALL + CORE_DELAY)
+    track = core_clock > 0
+    ckp, ckn = split(core_clock, 2.5)
+    order = (1, 0) if swap_stress else (0, 1)
+    steering = [STEERING_VBC[side] for side in order]
+    drivers = [(DRIVER_TRACK[side], DRIVER_HOLD[side]) for side in order]
+    casp = ckn - np.where(track, steering[0][0], steering[0][1])
+    casn = ckn - np.where(track, steering[1][0], steering[1][1])
+    (vbe_tp, vbc_tp), (vbe_hp, vbc_hp) = drivers[0]
+    (vbe_tn, vbc_tn), (vbe_hn, vbc_hn) = drivers[1]
+    cdp = qbn - np.where(track, vbc_tp, vbc_hp)
+    drvp = qbn - np.where(track, vbe_tp, vbe_hp)
+    cdn = qbp - np.where(track, vbc_tn, vbc_hn)
+    drvn = qbp - np.where(track, vbe_tn, vbe_hn)
+    vcas = np.full(len(t), 2.55)
 
     vectors = [("time", t), ("v(outp)", outp), ("v(outn)", outn), ("v(inp)", inp),
                ("v(inn)", inn), ("v(vcc)", supply_voltage), ("i(vvcc)", supply_current),
                ("v(xdut.holdp)", holdp), ("v(xdut.holdn)", holdn),
-               ("v(xdut.qbp)", q1_junction(t, holdp, hold_p, track_p)),
-               ("v(xdut.qbn)", q1_junction(t, holdn, hold_n, track_n)),
-               ("v(xdut.bufp)", np.full(len(t), 2.3)), ("v(xdut.bufn)", np.full(len(t), 2.3)),
-               ("v(xdut.xcore.tail)", np.full(len(t), 1.0)),
-               ("v(xdut.xcore.xarray.drive)", np.full(len(t), 2.0))]
+               ("v(xdut.qbp)", qbp), ("v(xdut.qbn)", qbn),
+               ("v(xdut.xcore.cq)", supply_voltage),
+               ("v(xdut.xcore.tailp)", np.full(len(t), 1.0)),
+               ("v(xdut.xcore.tailn)", np.full(len(t), 1.0)),
+               ("v(xdut.xcore.casp)", casp), ("v(xdut.xcore.casn)", casn),
+               ("v(xdut.xcore.vcas)", vcas),
+               ("v(xdut.xcore.cdp)", cdp), ("v(xdut.xcore.cdn)", cdn),
+               ("v(xdut.xcore.drvp)", drvp), ("v(xdut.xcore.drvn)", drvn),
+               ("v(xdut.ckp)", ckp), ("v(xdut.ckn)", ckn)]
+    loads = LOAD_VCE[::-1] if swap_stress else LOAD_VCE
+    load_ripple = 0.02 * np.sin(2 * np.pi * 3.1e9 * t)
+    for load in range(4):
+        emitter = outp - 0.9
+        vectors += [(f"v(xload{load + 1}.e)", emitter)]
+        for side in range(2):
+            vectors += [(f"v(xload{load + 1}.c{side + 1})",
+                         emitter + loads[2 * load + side] + 0.02 + load_ripple)]
     vectors += clock_vectors(t, "ckin", FIRST_FALL)
-    vectors += clock_vectors(t, "xdut.ck", FIRST_FALL + CORE_DELAY)
     write_raw(folder / "sfdr.raw", vectors)
 
-    start = FIRST_FALL + post.SETTLE_CYCLES * PERIOD
-    record = (t >= start) & (t <= start + 64 * PERIOD)
-    return {"vce_p": 3.3 + 0.001 - holdp[record].min(), "vce_n": 3.3 + 0.001 - holdn[record].min()}
+    first = FIRST_FALL + post.SETTLE_CYCLES * PERIOD
+    record = (t >= first) & (t <= first + 64 * PERIOD)
+
+    def largest(values, where):
+        return float(np.max(values[record & where]))
+
+    return {"vce_p": float(np.max((supply_voltage - holdp)[record])),
+            "vce_n": float(np.max((supply_voltage - holdn)[record])),
+            "q3_track": max(largest(ckp - holdp, track), largest(ckp - holdn, track)),
+            "q3_hold": max(largest(ckp - holdp, ~track), largest(ckp - holdn, ~track)),
+            "q7_track": max(largest(vcas - qbp, track), largest(vcas - qbn, track)),
+            "q7_hold": max(largest(vcas - qbp, ~track), largest(vcas - qbn, ~track)),
+            "load_min": float(np.min((0.19 + 0.02 + load_ripple)[record]))}
 
 
 @pytest.mark.parametrize("worst_follower, q1_larger", [("p", "n"), ("n", "p")])
@@ -195,8 +292,92 @@ def test_sfdr_figures(tmp_path, capsys, worst_follower, q1_larger):
     assert result["q1_vbe_hold_v"] == pytest.approx(0.33, abs=2e-3)
     assert result["q1_vbe_track_v"] == pytest.approx(0.88, abs=1e-3)
     assert result["q1_off_margin_v"] == pytest.approx(0.55, abs=3e-3)
-    assert result["vce_max_v"] == pytest.approx(expected["vce_" + worst_follower], abs=2e-3)
+    assert result["vce_max_v"] == pytest.approx(expected["vce_" + worst_follower], abs=1e-5)
     assert f"worst HBT: xdut.xcore.xq1{worst_follower}" in out.splitlines()
+
+
+@pytest.mark.parametrize("ratio_db, sign, gain", [(-30, 1, -1.5), (-30, -1, 1.2),
+                                                  (-40, 1, 1.2), (-40, -1, -1.5)])
+def test_sfdr_feedthrough_at_the_read_instant(tmp_path, capsys, ratio_db, sign, gain):
+    write_sfdr(tmp_path, ft_ratio=sign * 10 ** (ratio_db / 20), gain=gain)
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code == 0, err
+    result = figures(out)
+    assert result["ft_read_db"] == pytest.approx(ratio_db, abs=0.5)
+    assert result["ft_read_ratio"] == pytest.approx(sign * 10 ** (ratio_db / 20), rel=0.06)
+    assert result["track_gain"] == pytest.approx(gain, rel=0.03)
+
+
+def test_sfdr_fails_when_the_held_value_does_not_move(tmp_path, capsys):
+    write_sfdr(tmp_path, ft_ratio=0.0, droop_mv=0.0)
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code != 0 and out == ""
+    assert "does not move" in err
+
+
+def test_sfdr_fails_on_a_garbled_time_axis(tmp_path, capsys):
+    write_sfdr(tmp_path)
+    plot = post.read_plot(tmp_path / "sfdr.raw")
+    vectors = [(name, plot[name].copy()) for name in plot.names]
+    time = vectors[0][1]
+    time[5000], time[5001] = time[5001], time[5000]
+    write_raw(tmp_path / "sfdr.raw", vectors)
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code != 0 and out == ""
+    assert "does not increase" in err
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_sfdr_junction_figures(tmp_path, capsys, swap):
+    """Each figure is the worse of p and n in its own phase, with the devices in both orders."""
+    expected = write_sfdr(tmp_path, swap_stress=swap)
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code == 0, err
+    result = figures(out)
+    p, n = ("n", "p") if swap else ("p", "n")
+    assert result["vbc_track_max_q5_v"] == pytest.approx(0.30, abs=1e-9)
+    assert result["vbc_hold_max_q5_v"] == pytest.approx(0.60, abs=1e-9)
+    assert result["vbc_track_max_qd_v"] == pytest.approx(0.62, abs=1e-9)
+    assert result["vbc_hold_max_qd_v"] == pytest.approx(-0.80, abs=1e-9)
+    assert result["vce_track_min_qd_v"] == pytest.approx(0.18, abs=1e-9)
+    assert result["vce_hold_max_qd_v"] == pytest.approx(1.30, abs=1e-9)
+    for name in ("q3_track", "q3_hold", "q7_track", "q7_hold"):
+        group, phase = name.split("_")
+        assert result[f"vbc_{phase}_max_{group}_v"] == pytest.approx(expected[name], abs=1e-5)
+    assert result["vbc_track_max_q3_v"] != pytest.approx(result["vbc_hold_max_q3_v"], abs=0.05)
+    assert result["vce_min_load_v"] == pytest.approx(expected["load_min"], abs=1e-5)
+    assert result["vce_min_load_v"] == pytest.approx(0.19, abs=1e-3)
+
+    lines = out.splitlines()
+    assert (f"largest V_BC of q5: xdut.xcore.xq5{n} in track, xdut.xcore.xq5{p} in hold"
+            in lines)
+    assert (f"largest V_BC of qd: xdut.xcore.xqd{n} in track, xdut.xcore.xqd{n} in hold"
+            in lines)
+    assert (f"drivers: least V_CE in track xdut.xcore.xqd{n}, largest V_CE in hold "
+            f"xdut.xcore.xqd{p}" in lines)
+    load = "xload2.xq1" if swap else "xload3.xq2"
+    assert f"least V_CE of the comparator loads: {load}" in lines
+
+
+@pytest.mark.parametrize("device", ["XQ5n", "XQDp", "XQ2"])
+def test_sfdr_fails_without_a_listed_device(tmp_path, capsys, device):
+    write_sfdr(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join(line for line in cells.read_text().splitlines()
+                               if not line.startswith(device + " ")) + "\n")
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code != 0 and out == ""
+    assert "yields no HBT" in err and device.lower() in err
+
+
+def test_sfdr_fails_without_a_load_collector(tmp_path, capsys):
+    write_sfdr(tmp_path)
+    plot = post.read_plot(tmp_path / "sfdr.raw")
+    write_raw(tmp_path / "sfdr.raw",
+              [(name, plot[name]) for name in plot.names if name != "v(xload4.c2)"])
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code != 0 and out == ""
+    assert "xload4.c2" in err
 
 
 def test_sfdr_swapped_harmonics(tmp_path, capsys):
@@ -338,9 +519,17 @@ def test_coreft_needs_the_hold_nodes(tmp_path, capsys):
 
 # droop
 
-def write_droop(path, differential_mv, common_mv=30.0, pins_mv=150.0, worst_cycle=20):
+def wiggle(phase, wiggle_mv):
+    """A settling wiggle of peak-to-peak wiggle_mv over the 15 to 40 ps window, none outside it."""
+    inside = np.clip((phase - 15e-12) / 25e-12, 0, 1)
+    return wiggle_mv * 1e-3 / 2 * np.sin(3 * np.pi * inside)
+
+
+def write_droop(path, differential_mv, common_mv=30.0, pins_mv=150.0, worst_cycle=20,
+                wiggle_mv=0.0):
     """Hold nodes that fall together by common_mv and apart by differential_mv per hold phase,
-    after a 29 mV pedestal that ends just before the window."""
+    after a 29 mV pedestal that ends just before the window, with a differential wiggle of
+    wiggle_mv in cycle worst_cycle and half of it in the others."""
     t = np.arange(0, 2.7e-9, 0.1e-12)
     phase = core_phase(t)
     cycle = np.floor((t - FIRST_FALL - CORE_DELAY) / PERIOD).astype(int)
@@ -355,8 +544,9 @@ def write_droop(path, differential_mv, common_mv=30.0, pins_mv=150.0, worst_cycl
     tracking = 0.05 * np.sin(2 * np.pi * 1.3e9 * t)
     ramp = phase / 50e-12 * 1e-3
     common = 1.85 - pedestal - common_mv * ramp
-    holdp = np.where(in_hold, common + 0.05 - differential * ramp / 2, 1.9 + tracking)
-    holdn = np.where(in_hold, common - 0.05 + differential * ramp / 2, 1.8 - tracking)
+    shake = wiggle(phase, np.where(cycle == worst_cycle, wiggle_mv, wiggle_mv / 2))
+    holdp = np.where(in_hold, common + 0.05 - differential * ramp / 2 + shake / 2, 1.9 + tracking)
+    holdn = np.where(in_hold, common - 0.05 + differential * ramp / 2 - shake / 2, 1.8 - tracking)
 
     pins = np.where(t < 1.5e-9, 0.0, pins_mv * 1e-3 + 0.002 * np.sin(2 * np.pi * 10e9 * t))
     inp, inn = split(pins, 2.5)
@@ -384,6 +574,24 @@ def test_droop_is_differential_and_the_larger_polarity(tmp_path, capsys, positiv
     assert result["pin_diff_pos_mv"] == pytest.approx(150.0, abs=0.01)
     assert result["pin_diff_neg_mv"] == pytest.approx(-150.0, abs=0.01)
     assert result["offtrack_ua"] == pytest.approx(0.45)
+    assert result["droop_pp_mv"] == pytest.approx(0.5, abs=0.005)
+
+
+@pytest.mark.parametrize("positive, negative", [(0.8, 0.5), (0.5, 0.8)])
+def test_droop_peak_to_peak_of_a_wiggle(tmp_path, capsys, positive, negative):
+    """A wiggle on a ramp: the slope reads the ramp alone, the peak-to-peak both."""
+    write_droop(tmp_path / "droop_pos.raw", 0.4, wiggle_mv=positive)
+    write_droop(tmp_path / "droop_neg.raw", 0.3, pins_mv=-150.0, wiggle_mv=negative)
+    code, out, err = run(tmp_path, "droop", capsys)
+    assert code == 0, err
+    result = figures(out)
+
+    # each run's worst cycle over the window, on a fine grid: ramp plus wiggle
+    phase = np.linspace(15e-12, 40e-12, 100001)
+    expected = max(np.ptp(-ramp * 1e-3 * phase / 50e-12 + wiggle(phase, size))
+                   for ramp, size in ((0.4, positive), (0.3, negative))) * 1e3
+    assert result["droop_pp_mv"] == pytest.approx(expected, abs=0.01)
+    assert result["droop_pp_mv"] > 0.8
 
 
 @pytest.mark.parametrize("pins_mv", [0.0, 150.0])
@@ -463,23 +671,49 @@ def write_track(folder, gain, ends=(lambda freq: 1 / (1 + 1j * freq / 20e9),) * 
                                            ("v(outn)", outn)], plotname="AC Analysis")
 
 
+TRACK_FREQ = np.logspace(7, 11, 161)
+
+
+def flat_gain(response):
+    """Mean gain from 0.3 to 1 GHz on the track bench's grid."""
+    band = TRACK_FREQ[(TRACK_FREQ >= 0.3e9) & (TRACK_FREQ <= 1e9)]
+    return float(np.mean(np.abs(response(band))))
+
+
 def test_track_one_pole(tmp_path, capsys):
-    write_track(tmp_path, lambda freq: 1.2 / (1 + 1j * freq / 14e9))
+    def response(freq):
+        return 1.2 / (1 + 1j * freq / 14e9)
+
+    write_track(tmp_path, response)
     code, out, err = run(tmp_path, "track", capsys)
     assert code == 0, err
     result = figures(out)
-    assert result["bw_ghz"] == pytest.approx(14.0, rel=2e-3)
+    # |H| = flat / sqrt(2) at f = 14 GHz * sqrt(2 * 1.2^2 / flat^2 - 1)
+    flat = flat_gain(response)
+    assert result["bw_ghz"] == pytest.approx(14.0 * math.sqrt(2 * 1.44 / flat ** 2 - 1), rel=2e-3)
     assert result["peaking_db"] == 0
     assert result["gain_db"] == pytest.approx(20 * math.log10(1.2), abs=1e-4)
+    assert result["lf_sag_db"] == pytest.approx(20 * math.log10(1.2 / flat), abs=1e-4)
 
 
-def test_track_peaked(tmp_path, capsys):
-    write_track(tmp_path, lambda freq: 0.9 / (1 - (freq / 12e9) ** 2 + 1j * freq / 12e9))
+@pytest.mark.parametrize("sag_db", [-0.33, 0.5])
+def test_track_low_frequency_sag(tmp_path, capsys, sag_db):
+    """A thermal step of sag_db, mostly gone by 0.3 GHz, and a pole at 15 GHz; the flat band
+    sets the bandwidth, so the sag must not move it."""
+    depth = 10 ** (sag_db / 20) - 1
+
+    def response(freq):
+        return 0.9 * (1 + depth / (1 + 1j * freq / 60e6)) / (1 + 1j * freq / 15e9)
+
+    write_track(tmp_path, response)
     code, out, err = run(tmp_path, "track", capsys)
     assert code == 0, err
     result = figures(out)
-    assert result["bw_ghz"] == pytest.approx(12 * 1.27202, rel=2e-3)
-    assert result["peaking_db"] == pytest.approx(1.2494, abs=0.02)
+    expected = 20 * math.log10(abs(response(10e6)) / flat_gain(response))
+    assert expected == pytest.approx(sag_db, abs=0.03)
+    assert result["lf_sag_db"] == pytest.approx(expected, abs=1e-4)
+    assert result["bw_ghz"] == pytest.approx(15.0, rel=4e-3)
+    assert result["peaking_db"] == 0
 
 
 def test_track_ends_of_the_array(tmp_path, capsys):
@@ -621,6 +855,116 @@ def test_step_overshoot_either_sign(tmp_path, capsys, gain):
     assert figures(out)["overshoot_pct"] == pytest.approx(expected, abs=0.05)
 
 
+# duty
+
+DUTY_DECK = """* duty run folder case, shaped like the core bench's run.sp
+.include cells.spice
+Vvcc vcc 0 3.3
+xef bufp bufn qbp qbn vcc 0 ronhold_efdiff
+Vqp qbp qcp 0
+Vqn qbn qcn 0
+xcore qcp qcn holdp holdn ckp ckn vcc 0 ronhold_core
+xout holdp holdn outp outn vcc 0 ronhold_outbuf
+.end
+"""
+
+DUTY_CELLS = """* cells of the duty case
+.subckt ronhold_efdiff inp inn outp outn vcc gnd
+XQFp cf inp fp gnd npn13G2 nx=4
+XQCn outp vcas cdn gnd npn13G2 nx=4
+.ends ronhold_efdiff
+.subckt ronhold_core inp inn holdp holdn ckp ckn vcc gnd
+XQ1p cq inp holdp gnd npn13g2 nx=6
+XQ1n cq inn holdn gnd npn13g2 nx=6
+.ends ronhold_core
+.subckt ronhold_outbuf inp inn outp outn vcc gnd
+XQFp vcc inp outp gnd npn13G2 nx=4
+.ends ronhold_outbuf
+"""
+
+
+def write_duty(folder, follower_vce=1.55, worst_q1="n", track=50e-12, frames=20):
+    """Frames of 400 ps with track_ps of track, the first three before cq has dropped. cq sits
+    0.05 V under vcc in hold and 0.35 V in track; the efdiff follower sees follower_vce."""
+    (folder / "run.sp").write_text(DUTY_DECK)
+    (folder / "cells.spice").write_text(DUTY_CELLS)
+    t = jittered_grid(frames * 400e-12 + 30e-12, 0.5e-12, seed=8)
+    phase = np.mod(t - 15e-12, 400e-12)
+    in_track = phase < track
+    edges = [0, 10e-12, track - 10e-12, track + 10e-12, 390e-12, 400e-12]
+    clock_wave = np.interp(phase, edges, [0, 0.2, 0.2, -0.2, -0.2, 0])
+    ckp, ckn = split(clock_wave, 2.5)
+    vcc = np.full(len(t), 3.3)
+    drop = np.where(in_track, 0.35, 0.05)
+    cq = vcc - np.where(t < 3 * 400e-12, 0.0, drop)
+    swing = 0.1 * np.sin(2 * np.pi * 4.84375e9 * t)
+    low, high = (1.90, 1.95) if worst_q1 == "n" else (1.95, 1.90)
+    holdp, holdn = high + swing, low - swing
+    vectors = [("time", t), ("v(ckp)", ckp), ("v(ckn)", ckn), ("v(vcc)", vcc),
+               ("v(xcore.cq)", cq), ("v(holdp)", holdp), ("v(holdn)", holdn),
+               ("v(xef.cf)", np.full(len(t), 3.0)), ("v(xef.fp)", np.full(len(t), 3.0 - follower_vce)),
+               ("v(qbp)", np.full(len(t), 2.6)), ("v(xef.cdn)", np.full(len(t), 1.6)),
+               ("v(outp)", np.full(len(t), 1.0))]
+    write_raw(folder / "duty.raw", vectors)
+
+    last = (t >= 15e-12 + (frames - 16) * 400e-12) & (t <= 15e-12 + frames * 400e-12)
+    hold_node = holdn if worst_q1 == "n" else holdp
+    return float(np.max((cq - hold_node)[last]))
+
+
+@pytest.mark.parametrize("follower_vce, worst_q1", [(1.55, "n"), (1.20, "p")])
+def test_duty_figures(tmp_path, capsys, follower_vce, worst_q1):
+    q1 = write_duty(tmp_path, follower_vce, worst_q1)
+    code, out, err = run(tmp_path, "duty", capsys)
+    assert code == 0, err
+    result = figures(out)
+    assert q1 == pytest.approx(3.3 - 0.05 - 1.8, abs=2e-3)
+    assert result["q1_vce_max_v"] == pytest.approx(q1, abs=1e-5)
+    assert f"worst Q1: xcore.xq1{worst_q1}" in out.splitlines()
+    if follower_vce > q1:
+        assert result["vce_max_v"] == pytest.approx(follower_vce, abs=1e-5)
+        assert "worst HBT: xef.xqfp" in out.splitlines()
+    else:
+        assert result["vce_max_v"] == pytest.approx(q1, abs=1e-5)
+        assert f"worst HBT: xcore.xq1{worst_q1}" in out.splitlines()
+    assert result["cq_drop_v"] == pytest.approx(0.05 + 0.3 * 50 / 400, abs=1e-3)
+    assert result["track_ps"] == pytest.approx(50.0, abs=0.1)
+    assert result["devices"] == 4
+
+
+def test_duty_fails_at_half_duty(tmp_path, capsys):
+    write_duty(tmp_path, track=200e-12)
+    code, out, err = run(tmp_path, "duty", capsys)
+    assert code != 0 and out == ""
+    assert "tracks for 200.0 ps" in err
+
+
+def test_duty_fails_on_a_short_record(tmp_path, capsys):
+    write_duty(tmp_path, frames=12)
+    code, out, err = run(tmp_path, "duty", capsys)
+    assert code != 0 and out == ""
+    assert "17 needed" in err
+
+
+def test_duty_fails_without_a_follower(tmp_path, capsys):
+    write_duty(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace("XQ1n cq inn holdn gnd npn13g2 nx=6\n", ""))
+    code, out, err = run(tmp_path, "duty", capsys)
+    assert code != 0 and out == ""
+    assert "no HBT xcore.xq1n" in err
+
+
+def test_duty_fails_without_cq(tmp_path, capsys):
+    write_duty(tmp_path)
+    plot = post.read_plot(tmp_path / "duty.raw")
+    write_raw(tmp_path / "duty.raw",
+              [(name, plot[name]) for name in plot.names if name != "v(xcore.cq)"])
+    code, out, err = run(tmp_path, "duty", capsys)
+    assert code != 0 and out == ""
+    assert "xcore.cq" in err
+
+
 # every bench
 
 @pytest.mark.parametrize("bench", sorted(post.BENCHES))
@@ -657,7 +1001,8 @@ def test_command_line_with_signoff_dir(tmp_path):
                             env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["bw_ghz", "peaking_db", "gain_db", "bw_code0_ghz", "bw_code15_ghz"]
+    assert [line.split(" = ")[0] for line in lines] == ["bw_ghz", "peaking_db", "gain_db", "lf_sag_db", "bw_code0_ghz",
+                                                  "bw_code15_ghz"]
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
 
     environment["SIGNOFF_DIR"] = str(tmp_path / "elsewhere")

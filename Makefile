@@ -10,7 +10,7 @@ CORNER ?= tt
 SIM = run() { $(SIGNOFF) sim signoff/ronhold.toml "$$@" > build/sim.log 2>&1; code=$$?; cat build/sim.log; \
 	  ! grep -q "not measured" build/sim.log && test $$code -le 1; }; mkdir -p build && run
 
-.PHONY: test pytest signoff layout layout-png main sim sfdr-long trim read-delay crossed spectra plots clean
+.PHONY: test pytest signoff layout layout-png main sim sfdr-long trim read-delay crossed duty spectra plots clean
 
 # what CI runs: the measurement tests, every sign-off configuration, then the open list
 test: pytest signoff
@@ -68,6 +68,14 @@ crossed:
 	$(SIGNOFF) sim signoff/crossed/ronhold_crossed.toml track sfdr holdft droop acq sparam noise step \
 	  --corner $(CROSSED) --samples 0 --out build/crossed > build/crossed.log 2>&1; \
 	  code=$$?; cat build/crossed.log; ! grep -q "not measured" build/crossed.log && test $$code -le 1
+
+# the core at one interleaved channel's duty (50 ps of track in every 400 ps) at the four
+# corners, outside CI
+duty:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/duty/ronhold_duty.toml duty --corner tt,slow_cold,slow_hot,fast_hot \
+	  --samples 0 --out build/duty > build/duty.log 2>&1; \
+	  code=$$?; cat build/duty.log; ! grep -q "not measured" build/duty.log && test $$code -le 1
 
 # the model's coherent 4096-point spectra from 0.5 to 4.9 GHz at tt, into the datasheet
 spectra:

@@ -152,7 +152,7 @@ def pick_hbts(hbts, names, deck):
 
 def stress_figures(plot, hbts, deck):
     """Forward V_BC of the steering, cascode and driver HBTs in each phase, the drivers' V_CE
-    and the comparator loads' least V_CE."""
+    and the comparator loads' V_CE range."""
     track = core_clock(plot) > 0
     hold = core_clock(plot) < 0
     if not np.any(track) or not np.any(hold):
@@ -174,10 +174,11 @@ def stress_figures(plot, hbts, deck):
     most, most_name = measure.device_extreme(plot, drivers, "vce", where=hold)
     loads = pick_hbts(hbts, LOAD_PAIRS, deck)
     load, load_name = measure.device_extreme(plot, loads, "vce", largest=False)
+    load_top, load_top_name = measure.device_extreme(plot, loads, "vce")
     figures += [("vce_track_min_qd_v", least), ("vce_hold_max_qd_v", most),
-                ("vce_min_load_v", load)]
+                ("vce_min_load_v", load), ("vce_max_load_v", load_top)]
     worst += [f"drivers: least V_CE in track {least_name}, largest V_CE in hold {most_name}",
-              f"least V_CE of the comparator loads: {load_name}"]
+              f"comparator loads: least V_CE {load_name}, largest {load_top_name}"]
     return figures + worst
 
 

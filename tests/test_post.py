@@ -275,7 +275,8 @@ def write_sfdr(folder, pin_amplitude=0.15, worst_follower="p", q1_larger="n", hd
             "q3_hold": max(largest(ckp - holdp, ~track), largest(ckp - holdn, ~track)),
             "q7_track": max(largest(vcas - qbp, track), largest(vcas - qbn, track)),
             "q7_hold": max(largest(vcas - qbp, ~track), largest(vcas - qbn, ~track)),
-            "load_min": float(np.min((0.19 + 0.02 + load_ripple)[record]))}
+            "load_min": float(np.min((0.19 + 0.02 + load_ripple)[record])),
+            "load_max": float(np.max((0.50 + 0.02 + load_ripple)[record]))}
 
 
 @pytest.mark.parametrize("worst_follower, q1_larger", [("p", "n"), ("n", "p")])
@@ -313,6 +314,16 @@ def test_sfdr_fails_when_the_held_value_does_not_move(tmp_path, capsys):
     code, out, err = run(tmp_path, "sfdr", capsys)
     assert code != 0 and out == ""
     assert "does not move" in err
+
+
+@pytest.mark.parametrize("node", ["v(xdut.holdn)", "v(inn)"])
+def test_sfdr_fails_without_a_node_of_the_read_feedthrough(tmp_path, capsys, node):
+    write_sfdr(tmp_path)
+    plot = post.read_plot(tmp_path / "sfdr.raw")
+    write_raw(tmp_path / "sfdr.raw", [(name, plot[name]) for name in plot.names if name != node])
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code != 0 and out == ""
+    assert node in err
 
 
 def test_sfdr_fails_on_a_garbled_time_axis(tmp_path, capsys):
@@ -355,8 +366,9 @@ def test_sfdr_junction_figures(tmp_path, capsys, swap):
             in lines)
     assert (f"drivers: least V_CE in track xdut.xcore.xqd{n}, largest V_CE in hold "
             f"xdut.xcore.xqd{p}" in lines)
-    load = "xload2.xq1" if swap else "xload3.xq2"
-    assert f"least V_CE of the comparator loads: {load}" in lines
+    assert result["vce_max_load_v"] == pytest.approx(expected["load_max"], abs=1e-5)
+    least, largest = ("xload2.xq1", "xload4.xq2") if swap else ("xload3.xq2", "xload1.xq1")
+    assert f"comparator loads: least V_CE {least}, largest {largest}" in lines
 
 
 @pytest.mark.parametrize("device", ["XQ5n", "XQDp", "XQ2"])

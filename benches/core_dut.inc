@@ -26,11 +26,11 @@ Vt3 trim3 0 {vdd*tb3}
 
 xbias iref vbn vcc 0 ronhold_bias
 xclk ckinp ckinn ckp ckn vbn vcc 0 ronhold_clktree
-xef bufp bufn qbp qbn vbn vcc 0 ronhold_efdiff
+xef bufp bufn qbp qbn folp foln vbn vcc 0 ronhold_efdiff
 * ammeters for the current that the core draws from efdiff
 Vqp qbp qcp 0
 Vqn qbn qcn 0
-xcore qcp qcn holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc 0 ronhold_core
+xcore qcp qcn folp foln holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc 0 ronhold_core
 xout holdp holdn outp outn vbn vcc 0 ronhold_outbuf
 xload1 outp outn vbn vcl 0 ronhold_cmpload
 xload2 outp outn vbn vcl 0 ronhold_cmpload
@@ -42,6 +42,8 @@ XWBp bufp 0 cparasitic c=8f
 XWBn bufn 0 cparasitic c=8f
 XWQp qbp 0 cparasitic c=6f
 XWQn qbn 0 cparasitic c=6f
+XWFp folp 0 cparasitic c=12f
+XWFn foln 0 cparasitic c=12f
 XWKp ckp 0 cparasitic c=15f
 XWKn ckn 0 cparasitic c=15f
 XWOp outp 0 cparasitic c=30f

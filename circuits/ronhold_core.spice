@@ -1,6 +1,6 @@
 * ronhold_core: switched emitter followers with trimmed feedthrough cancellation
 
-.subckt ronhold_core inp inn holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc gnd
+.subckt ronhold_core inp inn dinp dinn holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc gnd
 * followers Q1
 * 6 mA into a 120 ohm R_L pulls the base down by 0.72 V in hold (0.65 V with the bcs R_L),
 * which keeps Q1 off with the base amplitude of 110 mV that the gain ahead of it gives.
@@ -38,25 +38,38 @@ XMCAS vcas vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=2   $ 200 uA
 XCCAS vcas gnd cap_cmim w=20u l=20u   $ AC ground for the cascode bases
 
 * array drivers
-* Each driver follows the opposite Q1 base, which carries the inverted signal,
-* so the array on this side cancels the C_BE of this side's Q1.
-XQDp cdp inn drvp gnd npn13G2 Nx=2   $ 2 mA at 1 mA per Nx
-XQDn cdn inp drvn gnd npn13G2 Nx=2
-* A follower from vcc holds each driver's collector one V_BE down, so its Vce stays between
-* 0.25 V in track and 1.3 V in hold while the emitter rides the 0.72 V hold step.
-* Its base is fed through 160 ohm: a junction straight across vcc lets the operating point's
-* gmin stepping push amperes through it, and self-heating then diverges.
-XQKp vcc kp cdp gnd npn13G2 Nx=2
-XQKn vcc kn cdn gnd npn13G2 Nx=2
-XRKp vcc kp gnd rppd w=2u l=0.6u
-XRKn vcc kn gnd rppd w=2u l=0.6u
-* A resistor pulls the drivers down, because a 2 mA mirror would hang about 100 fF of
-* drain on the node and stretch the hold step's fall to some 70 ps.
-XRDp drvp gnd gnd rppd w=1u l=3.4u   $ 950 ohm, 2 mA at the track level
-XRDn drvn gnd gnd rppd w=1u l=3.4u
+* Each driver follows efdiff's follower output on the opposite side (dinn for the p side).
+* It carries the inverted signal ahead of the pair and R_L, and no hold step, so the driver
+* stays on through every hold edge.
+* The series resistors and the bridge between the bases take the signal down to 0.7. At full
+* gain the parked far plates' drawn coupling to the driver already over-cancelled at code 3.
+* With the base node's 16 fF the same resistors delay the signal by about 5 degrees, which
+* with the driver's own lag puts the array within 4 degrees of the Q1 base in hold.
+XRLp dinn dlp gnd rppd w=1u l=0.8u   $ 276 ohm
+XRLn dinp dln gnd rppd w=1u l=0.8u
+XRDB dlp dln gnd rppd w=0.5u l=2.3u   $ 1.3 k
+XCLp gnd dlp cap_cmim w=1.2u l=1.2u
+XCLn gnd dln cap_cmim w=1.2u l=1.2u
+* In the extracted sfdr runs V_BE stays within 45 mV of its track value from 10 ps into hold at
+* slow_cold and within 40 mV at fast_hot, because the base never sees the hold step and the
+* mirror covers the signal's slope. V_CE spans 1.04 to 1.33 V at slow_cold and 0.97 to 1.22 V
+* at fast_hot, because the emitter follows efdiff's vcc-referred level and the drop is a fixed
+* current in rppd.
+XQDp cd dlp drvp gnd npn13G2 Nx=2   $ 2 mA
+XQDn cd dln drvn gnd npn13G2 Nx=2
+
+* mirror pull-downs
+* The selected switches' channels load the node more at high codes. At code 15 a 1 mA
+* driver lost a third of its amplitude, while 2 mA keeps it on.
+XMDp drvp vbn gnd gnd sg13_hv_nmos w=200u l=0.5u ng=16
+XMDn drvn vbn gnd gnd sg13_hv_nmos w=200u l=0.5u ng=16
+
+* shared collector drop, 1.1 V
+XRCDp vcc cd gnd rppd w=2u l=4u   $ 550 ohm
+XRCDn vcc cd gnd rppd w=2u l=4u
 
 * fixed cancellation units
-XCFp holdp drvp cap_cmim w=1.2u l=1.2u   $ with the drawn coupling, puts the typical code near 3
+XCFp holdp drvp cap_cmim w=1.2u l=1.2u   $ smallest unit; the parked far plates' coupling adds more
 XCFn holdn drvn cap_cmim w=1.2u l=1.2u
 
 * trim buffers, two inverters a bit

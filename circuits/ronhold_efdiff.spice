@@ -1,11 +1,13 @@
 * ronhold_efdiff: followers, degenerated pair under a cascode, and the SEF hold pull-down
 
-.subckt ronhold_efdiff inp inn outp outn vbn vcc gnd
+.subckt ronhold_efdiff inp inn outp outn fp fn vbn vcc gnd
 * Operating points, slow_cold (3.135 V, -10 C) / fast_hot (3.465 V, 100 C), from the scratch op runs:
 *   inp 2.580 / 2.869, fp 1.698 / 2.086, sp 0.816 / 1.314, tail 0.430 / 0.942
 *   cdp 1.479 / 1.851, vcas 2.378 / 2.639, outp 2.751 / 3.104, cf 2.777 / 3.024
 
 * followers
+* Their outputs are also ports: the core's array drivers follow them, because they carry
+* the signal without the hold step that the R_L nodes take.
 * The shared collector drop keeps their Vce near 1.0 V (1.08 / 0.94 V).
 XQFp cf inp fp gnd npn13G2 Nx=4   $ 2.25 mA, Nx=4 for low r_b noise and V_BE
 XQFn cf inn fn gnd npn13G2 Nx=4

@@ -10,8 +10,8 @@
 .subckt ronhold_top inp inn ckinp ckinn iref trim0 trim1 trim2 trim3 outp outn vbn vcc gnd
 xbias iref vbn vcc gnd ronhold_bias
 xin inp inn bufp bufn vbn vcc gnd ronhold_inbuf
-xef bufp bufn qbp qbn vbn vcc gnd ronhold_efdiff
-xcore qbp qbn holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc gnd ronhold_core
+xef bufp bufn qbp qbn folp foln vbn vcc gnd ronhold_efdiff
+xcore qbp qbn folp foln holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc gnd ronhold_core
 xout holdp holdn outp outn vbn vcc gnd ronhold_outbuf
 xclk ckinp ckinn ckp ckn vbn vcc gnd ronhold_clktree
 
@@ -20,6 +20,8 @@ XWBp bufp gnd cparasitic c=8f
 XWBn bufn gnd cparasitic c=8f
 XWQp qbp gnd cparasitic c=6f
 XWQn qbn gnd cparasitic c=6f
+XWFp folp gnd cparasitic c=12f   $ 80 um to the drivers at the axis
+XWFn foln gnd cparasitic c=12f
 XWKp ckp gnd cparasitic c=15f
 XWKn ckn gnd cparasitic c=15f
 XWOp outp gnd cparasitic c=30f

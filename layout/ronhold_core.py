@@ -158,13 +158,24 @@ CQ_LOW_TOP = 24.0       # Metal4 part of the bar, held clear of the input feeder
 VCC_BAR = (17.65, 19.45)
 RQ_Y = 19.5
 
-# drivers under XCQ's edge; each base is fed across the axis from the opposite Q1 base
+# drivers under XCQ's edge; each base is fed across the axis from the other half's port,
+# through that half's lag
 DRIVER_Y = 28.2
-QD_X, QK_X = 5.0, 14.0
-FEED_X = 21.4
+QD_X = 5.0
 FEED_Y, CROSS_A_Y, CROSS_B_Y, DRIVE_Y = 25.2, 25.82, 26.46, 27.06
 IN_END, DRIVE_END = 1.5, 3.0
-DRIVE_RUN_Y = 30.1      # driver emitter out to the switches on Metal4
+DRIVE_RUN_Y = 30.1      # driver emitter out to the switches and the mirror on Metal4
+PORT_X = 17.5           # port line up from the bottom edge on Metal5
+LAG_LENGTH = 0.8
+BRIDGE_LENGTH, BRIDGE_Y = 2.3, 27.3
+LAG_X, LAG_Y = 15.3, 26.0
+LAG_CAP = (14.55, 27.8)
+DROP_LENGTH = 4.0
+DROP_X, DROP_Y = 15.87, 30.5
+MIRROR_X, MIRROR_Y = 57.3, 15.8
+MIRROR_WIDTH, MIRROR_FINGERS = 200, 16
+MIRROR_GROUND_X, MIRROR_DRAIN_X = 67.5, 56.2
+FIXED_UNIT = 1.2
 
 PITCH = 3.3
 GRID_X, GRID_Y = 11.5, 32.0          # lower left of the dummy ring
@@ -305,13 +316,6 @@ def draw_followers(cell, keep_drain):
     box(cell, "m4", in_x - 2.3, 26.8, in_x + 2.3, 28.4)
     cut_array(cell, "v3", in_x, 27.6, 7, 2)
 
-    # feeder from the follower base toward the axis
-    box(cell, "m1", FEED_X - 0.2, q1["b"].bottom, q1["b"].left + 0.1, q1["b"].top)
-    via(cell, FEED_X, q1["b"].center().y, "m1", "m4")
-    vline(cell, "m4", FEED_X, FEED_Y, q1["b"].center().y, 0.4)
-    hline(cell, "m4", IN_END - 0.2, FEED_X + 0.2, FEED_Y, 0.4)
-    via(cell, IN_END, FEED_Y, "m3", "m4")
-
     # shared collector: Q1 collector on two Via1 rows into the cq bar
     # Between the hold risers the bar goes up to TopMetal1 in pads only, which keeps cq plates off the risers.
     strip = q1["c"]
@@ -398,7 +402,7 @@ def draw_grid(cell, hold_x):
         y = interior_bottom + PITCH * (row + 0.5)
         for column, bit in enumerate(bits):
             x = ARRAY_X + PITCH * (column + 0.5)
-            unit(cell, x, y)
+            unit(cell, x, y, FIXED_UNIT if bit == "f" else UNIT)
             track_y = y + TRACK.get((row, bit), 0.0)
             cut_array(cell, "v4", x, track_y, 1, 1)
             tracks.setdefault((bit, round(track_y, 3)), []).append(x)
@@ -426,66 +430,81 @@ def draw_grid(cell, hold_x):
 
 def draw_drivers(cell):
     qd = npn(cell, 2, QD_X, DRIVER_Y)
-    qk = npn(cell, 2, QK_X, DRIVER_Y, flip=True)
 
     # driver base from the crossing link
     base = qd["b"]
     via(cell, DRIVE_END, DRIVE_Y, "m1", "m3")
     box(cell, "m1", DRIVE_END, base.bottom, base.left + 0.1, base.top)
 
-    # driver emitter: down to RD on Metal3, out to the switches on Metal4
+    # driver emitter out to the switches and the mirror on Metal4
     emitter = qd["e"]
     box(cell, "m3", emitter.left + 0.1, emitter.bottom + 0.15, emitter.right - 0.1, emitter.top - 0.15)
     cut_array(cell, "v2", emitter.center().x, emitter.center().y, 4, 2)
     cut_array(cell, "v3", emitter.left + 1.2, emitter.center().y, 2, 2)
     box(cell, "m4", emitter.left + 0.2, emitter.bottom + 0.15, emitter.left + 2.2, DRIVE_RUN_Y + 0.4)
-    hline(cell, "m4", emitter.left + 0.2, DRV_X + 0.3, DRIVE_RUN_Y, 0.5)
+    hline(cell, "m4", emitter.left + 0.2, MIRROR_DRAIN_X + 0.3, DRIVE_RUN_Y, 0.5)
     via(cell, DRV_X, DRIVE_RUN_Y, "m3", "m4")
     vline(cell, "m3", DRV_X, DRIVE_RUN_Y, 36.25, 0.4)
-    drive_x = emitter.right - 0.6
-    vline(cell, "m3", drive_x, 16.5, emitter.top - 0.15, 1.5)
 
-    # RD across the drive line and the XCQ bottom plate
-    pull, pull_trans = place(cell, "rppd", {"w": "1u", "l": "3.4u"}, 11.0, 16.0, 90)
-    heads = boxes(pull, pull_trans, "m1")
-    box(cell, "m1", heads[0].left - 1.27, 15.9, heads[0].right, 17.1)
-    box(cell, "m2", heads[0].left - 1.27, 15.9, heads[0].right, 17.1)
-    stack(cell, heads[0].left - 0.55, 16.5, "m1", "m3", 3, 2)
-    box(cell, "m3", heads[0].left - 1.27, 15.9, drive_x + 0.5, 17.1)
-    box(cell, "m1", heads[1].left, 15.9, heads[1].right + 1.27, 17.1)
-    ground_x = heads[1].right + 0.55
-    for metal in ("m2", "m3", "m4"):
-        box(cell, metal, heads[1].left, 15.9, heads[1].right + 1.27, 17.1)
-    box(cell, "m5", heads[1].left, 15.9, heads[1].right + 1.27, 17.1)
-    stack(cell, ground_x, 16.5, "m1", "m5", 3, 2)
-
-    # driver collector to the keeper's emitter on Metal2 and Metal3
+    # collector bar across the axis, shared by both drivers, out to the drop resistor
     strip = qd["c"]
     box(cell, "m1", strip.left, strip.bottom, strip.right, 30.1)
     strap_vias(cell, strip, 29.68, rows=2)
-    link_x = 8.4
-    for metal in ("m2", "m3"):
-        box(cell, metal, strip.left - 0.1, strip.bottom, link_x + 1.5, 30.1)
+    box(cell, "m2", 0, strip.bottom, 11.9, 30.1)
+    box(cell, "m3", strip.left - 0.1, strip.bottom, 9.5, 30.1)
     for step in range(5):
         cut_array(cell, "v2", strip.left + 0.5 + 1.1 * step, 29.66, 1, 2)
-    box(cell, "m2", link_x, qk["e"].bottom, link_x + 1.5, 30.1)
-    box(cell, "m2", link_x, qk["e"].bottom, qk["e"].left + 0.2, qk["e"].top)
 
-    # keeper collector to the spine
-    strip = qk["c"]
-    box(cell, "m1", strip.left, 26.3, strip.right, strip.top)
-    strap_vias(cell, strip, 26.72, rows=2)
-    for metal in ("m2", "m3"):
-        box(cell, metal, strip.left - 0.1, 26.3, VCC_SPINE, strip.top)
-    for step in range(4):
-        cut_array(cell, "v2", strip.left + 0.5 + 1.0 * step, 26.74, 1, 2)
+    # collector drop from the vcc spine
+    drop, drop_trans = place(cell, "rppd", {"w": "2u", "l": f"{DROP_LENGTH}u"}, DROP_X, DROP_Y, 90)
+    near, far = boxes(drop, drop_trans, "m1")
+    box(cell, "m1", near.left, 29.5, near.right, near.top)
+    via(cell, near.center().x, 29.7, "m1", "m2")
+    box(cell, "m1", far.left, DROP_Y + 0.5, VCC_SPINE - 1.7, DROP_Y + 1.3)
+    via(cell, VCC_SPINE - 1.95, DROP_Y + 0.9, "m1", "m3")
 
-    # keeper base fed from vcc through RK, above the pair
-    feed, feed_trans = place(cell, "rppd", {"w": "2u", "l": "0.6u"}, 14.6, 32.5)
-    heads = boxes(feed, feed_trans, "m1")
-    box(cell, "m1", 14.7, qk["b"].bottom + 0.05, 15.2, heads[0].top)
-    box(cell, "m1", heads[1].left + 0.1, heads[1].bottom, 17.3, heads[1].top)
-    via(cell, 17.1, heads[1].center().y, "m1", "m3")
+    # port up from the bottom edge, into the lag resistor
+    vline(cell, "m5", PORT_X, BUS[0], FEED_Y + 0.2, 0.5)
+    via(cell, PORT_X, FEED_Y, "m4", "m5")
+    lag, lag_trans = place(cell, "rppd", {"w": "1u", "l": f"{LAG_LENGTH}u"}, LAG_X, LAG_Y, 90)
+    out, into = boxes(lag, lag_trans, "m1")
+    for head in (out, into):
+        box(cell, "m1", head.left, FEED_Y, head.right, head.top)
+        via(cell, head.center().x, FEED_Y, "m1", "m4")
+    hline(cell, "m4", into.center().x - 0.2, PORT_X + 0.2, FEED_Y, 0.4)
+
+    # lagged node to the crossing, and up to the lag capacitor
+    hline(cell, "m4", IN_END - 0.2, out.center().x + 0.2, FEED_Y, 0.4)
+    via(cell, IN_END, FEED_Y, "m3", "m4")
+    link_y = LAG_CAP[1] - 0.35
+    vline(cell, "m4", out.center().x, FEED_Y, link_y + 0.2, 0.4)
+    hline(cell, "m4", out.center().x - 0.2, LAG_CAP[0] + 0.8, link_y, 0.4)
+    via(cell, LAG_CAP[0] + 0.6, link_y, "m4", "m5")
+
+    # lag capacitor: bottom plate on the lagged node, top plate up to the ring on TopMetal1
+    place(cell, "cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, *LAG_CAP)
+    middle = LAG_CAP[0] + UNIT / 2
+    box(cell, "tm1", middle - 0.82, LAG_CAP[1] - 0.22, middle + 0.82, GRID_Y + PITCH / 2)
+
+    # pull-down mirror beside the switches, gates below on vbn, sources down to the gnd bus
+    mirror = mos(cell, "nmosHV", MIRROR_WIDTH, 0.5, MIRROR_FINGERS, MIRROR_X, MIRROR_Y, gate_side=-1)
+    active = mirror["active"]
+    box(cell, "tgo", active.left - 0.6, active.bottom - 1.2, active.right + 0.6, active.top + 0.6)
+    bar = mirror["bar"]
+    box(cell, "m1", bar.left, GATE_Y, bar.left + 0.4, bar.top)
+    sources, drains = mirror["stripes"][0::2], mirror["stripes"][1::2]
+    source_y, drain_y = active.bottom + 0.8, active.top - 0.8
+    for stripe in sources:
+        stripe_via(cell, stripe, source_y)
+    for stripe in drains:
+        stripe_via(cell, stripe, drain_y)
+    hline(cell, "m2", sources[0].left - 0.1, sources[-1].right + 0.1, source_y, 0.4)
+    via(cell, MIRROR_GROUND_X, source_y, "m2", "m3")
+    vline(cell, "m3", MIRROR_GROUND_X, BUS[0], source_y, 1.0)
+    hline(cell, "m2", MIRROR_DRAIN_X - 0.2, drains[-1].right + 0.1, drain_y, 0.4)
+    via(cell, MIRROR_DRAIN_X, drain_y, "m2", "m3")
+    vline(cell, "m3", MIRROR_DRAIN_X, drain_y, DRIVE_RUN_Y, 0.4)
+    via(cell, MIRROR_DRAIN_X, DRIVE_RUN_Y, "m3", "m4")
 
 
 def draw_half(cell):
@@ -655,7 +674,7 @@ def draw_trim(cell):
 
 
 def draw_crossing(cell):
-    """Each driver base follows the opposite input; both links use Metal3 jogs and Metal4 runs."""
+    """Each driver base follows the other half's port; both links use Metal3 jogs and Metal4 runs."""
     for side, run_y in ((-1, CROSS_A_Y), (1, CROSS_B_Y)):
         start, end = side * IN_END, -side * DRIVE_END
         vline(cell, "m3", start, FEED_Y, run_y, 0.4)
@@ -663,6 +682,13 @@ def draw_crossing(cell):
         hline(cell, "m4", min(start, end) - 0.2, max(start, end) + 0.2, run_y, 0.4)
         via(cell, end, run_y, "m3", "m4")
         vline(cell, "m3", end, run_y, DRIVE_Y, 0.4)
+
+    # bridge between the two driver bases, under the axis
+    bridge, trans = place(cell, "rppd", {"w": "0.5u", "l": f"{BRIDGE_LENGTH}u"}, BRIDGE_LENGTH / 2, BRIDGE_Y, 90)
+    for head in boxes(bridge, trans, "m1"):
+        side = 1 if head.center().x > 0 else -1
+        box(cell, "m1", head.left if side > 0 else -DRIVE_END - 0.2, DRIVE_Y - 0.2,
+            DRIVE_END + 0.2 if side > 0 else head.right, head.top)
 
 
 def main():
@@ -680,6 +706,7 @@ def main():
         ("inp", "m4", -in_x, 27.6), ("inn", "m4", in_x, 27.6),
         ("holdp", "m4", -30.175, 33.0), ("holdn", "m4", 30.175, 33.0),
         ("ckp", "m4", 0, CKP_Y), ("ckn", "m4", 0, CKN_Y),
+        ("dinp", "m5", -PORT_X, BUS[0] + 0.3), ("dinn", "m5", PORT_X, BUS[0] + 0.3),
         ("vbn", "m1", 8.0, GATE_Y), ("vcc", "m4", 0, RAIL_Y), ("gnd", "m1", 0, BUS_Y),
     ):
         label(top, metal, text, x, y)

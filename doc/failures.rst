@@ -219,3 +219,36 @@ Fixes at the crossed corners withdrawn together
    which the model takes as it is. The hold-capacitor fault was also no longer caught, because
    holdft improved to -40.3 dB and worse at every corner. The three changes were withdrawn, and
    each stays a recorded attempt in its attempts document.
+
+Cancellation lost in the running clock
+   A read of the sfdr records found that from 15 ps after the core's crossing to the read the
+   held differential followed the input at -27 to -32 dB, worse than with no trim, while holdft
+   read -37 to -43 dB. Each array driver followed the opposite Q1 base, which falls 0.72 V at
+   every hold edge, and its emitter node carried about 100 fF (33 fF of drawn wiring, the
+   select switches' junctions and the units), so a resistor pull-down slewed it at 15 to
+   24 mV/ps against the base's 60 mV/ps. The driver was cut off (V_BE down to 0.50 V at tt) until
+   about the read instant, which the static holdft, read 100 ps into a long hold, never saw.
+   Following the step would have needed about 6 mA a side, and a differential pair on the Q1
+   bases has no Vce window at slow_cold, because those nodes sit only 0.36 to 0.4 V under vcc in
+   track. The drivers now follow efdiff's follower outputs, which carry the signal without the
+   hold step, and the sfdr bench prints the feedthrough at the read instant.
+
+Array drivers saturated in track
+   The same drivers' collectors sat one V_BE under vcc through a follower while their bases sat
+   0.36 V under vcc, so V_BC reached +0.54 to +0.65 V in track and their base current loaded the
+   R_L node nonlinearly (the SFDR at fast_hot, 47.2 dB, was set there). With their inputs on
+   efdiff's follower outputs, about 1.44 V under vcc, a collector drop of 1.1 V holds their Vce
+   near 1.2 V in both phases.
+
+Comparator load pairs saturated
+   The pairs' Vce fell to 0.16 to 0.21 V in track. A smaller common drop alone could not hold
+   them inside a 0.4 to 1.4 V window, because the tail's drain capacitance passes a current
+   transient at every common-mode step of the outputs and the common node swung with it (0.66
+   to 1.74 V of Vce at tt with 1 k). The drop is now 1.27 k with 0.49 pF on the common node, and
+   the pairs keep 0.44 to 1.30 V at every corner.
+
+Model's outbuf term fitted on unsettled reads
+   Fitted to all 24 reads of the clocked core run, outbuf's term left a residual of 57 uV and
+   read -75 dBc at 54 degrees at tt, because the outputs are still settling over the first hold
+   phases. The fit now starts at the fifth read (residual 6.9 uV, -69.6 dBc at 173 degrees,
+   against -67.0 dBc at 195 degrees from the transistor record).

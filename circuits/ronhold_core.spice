@@ -7,11 +7,15 @@
 XQ1p cq inp holdp gnd npn13G2 Nx=6   $ I_T1 = 6 mA at 1 mA per Nx
 XQ1n cq inn holdn gnd npn13G2 Nx=6
 
-* shared collector drop
-* Q1 draws I_T1 in track only, so cq sits 0.13 to 0.48 V under vcc over the cycle. That takes
-* Q1's Vce under 1.46 V through the hold-to-track dip, and still leaves 0.6 V at the signal's peak.
+* shared collector drop and bleed
+* Q1 draws I_T1 in track only, so without the bleed cq climbs to 0.2 V under vcc by the end of
+* each hold phase, just when the track HBT pulls the hold node down ahead of the base. With the
+* bleed cq sits 0.22 to 0.55 V under vcc, which holds Q1's Vce under 1.38 V through that dip and
+* leaves 0.47 V at the signal's peak.
 XRQ vcc cq gnd rppd w=10u l=1.7u   $ 51 ohm
 XCQ cq gnd cap_cmim w=26u l=26u   $ 1 pF keeps the drop from following each track phase in full
+XRBp cq gnd gnd rppd w=0.5u l=7.5u   $ 4.0 k, 0.74 mA
+XRBn cq gnd gnd rppd w=0.5u l=7.5u
 
 * steering pairs
 XQ3p holdp ckp tailp gnd npn13G2 Nx=6   $ track side
@@ -32,9 +36,13 @@ XMTn tailn vbn gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60
 XCHp holdp gnd cap_cmim w=11.5u l=11.5u   $ 200 fF, about 280 fF with the array and devices
 XCHn holdn gnd cap_cmim w=11.5u l=11.5u
 
-* cascode bias at vcc - 0.75 V
-XRCAS vcc vcas gnd rppd w=1u l=14u   $ 3.75 k at 200 uA
-XMCAS vcas vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=2   $ 200 uA
+* cascode bias near vcc - 0.76 V, a divider from vcc
+* Q7's emitter drops by the V_BE of the full I_T1 some 10 ps before the R_L node follows it down,
+* so at each track-to-hold edge Q7 sees the track level plus that V_BE. The divider's drop scales
+* with vcc and not with the resistor corner, which makes it smallest at the low supply, where
+* that V_BE is largest. Q7 peaks at 1.36 V, and its V_BC reaches +0.58 V in hold.
+XRCAS vcc vcas gnd rppd w=0.5u l=4.5u   $ 2.45 k
+XRCAB vcas gnd gnd rppd w=0.5u l=16.3u   $ 8.5 k, 300 uA
 XCCAS vcas gnd cap_cmim w=20u l=20u   $ AC ground for the cascode bases
 
 * array drivers

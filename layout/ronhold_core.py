@@ -157,6 +157,7 @@ CQ_BAR = (21.9, 24.58)
 CQ_LOW_TOP = 24.0       # Metal4 part of the bar, held clear of the input feeder
 VCC_BAR = (17.65, 19.45)
 RQ_Y = 19.5
+BLEED_Y = 20.65
 
 # drivers under XCQ's edge; each base is fed across the axis from the other half's port,
 # through that half's lag
@@ -198,6 +199,7 @@ DRV_X = 52.5
 # axis column: XCQ over the bias and the drivers, CCAS over the trim buffers
 XCQ_SIZE, XCQ_Y = 26.0, 5.5
 CCAS_SIZE, CCAS_Y = 20.0, 34.9
+RCAB_Y = 6.0
 VCAS_LANDING_Y = 33.65
 
 
@@ -366,6 +368,16 @@ def unit(cell, x, y, size=UNIT):
     return boxes(device, trans, "m5")[0]
 
 
+def draw_bleed(cell):
+    """RB in the gap between the vcc bar and the cq bar, from XCQ's bottom plate up to the cq bar."""
+    bleed, trans = place(cell, "rppd", {"w": "0.5u", "l": "7.5u"}, 17.0, BLEED_Y - 0.25, 90)
+    ground, collector = boxes(bleed, trans, "m1")
+    via(cell, ground.center().x, BLEED_Y, "m1", "m5")
+    x = collector.center().x
+    via(cell, x, BLEED_Y, "m1", "m2")
+    vline(cell, "m2", x, BLEED_Y, CQ_BAR[0] + 0.2, 0.4)
+
+
 def draw_grid(cell, hold_x):
     left, bottom = GRID_X, GRID_Y
     right = left + PITCH * (INTERIOR_COLUMNS + 2)
@@ -511,6 +523,7 @@ def draw_half(cell):
     keep_drain = draw_tail(cell)
     hold_x, in_x = draw_followers(cell, keep_drain)
     draw_supply(cell)
+    draw_bleed(cell)
     draw_grid(cell, hold_x)
     draw_drivers(cell)
     draw_switches(cell)
@@ -529,17 +542,18 @@ def draw_half(cell):
 
 
 def draw_bias(cell):
-    """Cascode bias on the axis: MCAS under the vbn bar, RCAS across the axis, CCAS over the trim buffers."""
-    mirror = mos(cell, "nmosHV", 20, 0.5, 2, -1.03, 2.0)
-    for stripe in mirror["stripes"][::2]:
-        stripe_to(cell, stripe, BUS_Y)
-    drain = mirror["stripes"][1]
-    stripe_via(cell, drain, 10.0)
-    via(cell, 0, 10.0, "m2", "m3")
-    vline(cell, "m3", 0, 10.0, VCAS_LANDING_Y, 0.4)
+    """Cascode bias on the axis: RCAB under XCQ, RCAS across the axis, CCAS over the trim buffers."""
+    lower, trans = place(cell, "rppd", {"w": "0.5u", "l": "16.3u"}, 8.3, RCAB_Y - 0.25, 90)
+    ground, bias = boxes(lower, trans, "m1")
+    box(cell, "m1", ground.left, BUS[1] - 0.2, ground.right, ground.top)
+    x = bias.center().x
+    cut_array(cell, "v1", x, RCAB_Y, 1, 1)
+    hline(cell, "m2", -0.2, x + 0.2, RCAB_Y, 0.4)
+    via(cell, 0, RCAB_Y, "m2", "m3")
+    vline(cell, "m3", 0, RCAB_Y, VCAS_LANDING_Y, 0.4)
     via(cell, 0, VCAS_Y, "m3", "m4")
 
-    resistor, trans = place(cell, "rppd", {"w": "1u", "l": "14u"}, 7.0, 14.3, 90)
+    resistor, trans = place(cell, "rppd", {"w": "0.5u", "l": "4.5u"}, 3.0, 14.55, 90)
     heads = boxes(resistor, trans, "m1")
     supply_x = -VCC_SPINE + 1.2
     for head, target in ((heads[-1], 0.0), (heads[0], supply_x)):

@@ -20,9 +20,11 @@ Ccpln cpln inn 1n
 xin inp inn bufp bufn vbn vcc gnd ronhold_inbuf
 XCWbp bufp gnd cparasitic c=8f
 XCWbn bufn gnd cparasitic c=8f
-xef bufp bufn efp efn vbn vcc gnd ronhold_efdiff
+xef bufp bufn efp efn folp foln vbn vcc gnd ronhold_efdiff
 XCWp efp gnd cparasitic c=30f
 XCWn efn gnd cparasitic c=30f
+XCWfp folp gnd cparasitic c=12f
+XCWfn foln gnd cparasitic c=12f
 
 .options method=gear reltol=1e-4
 .tran 0.2p 600p 0 0.5p

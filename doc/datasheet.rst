@@ -48,8 +48,9 @@ ronhold_efdiff
 ronhold_core
    On each side a follower Q1 (6 mA) tracks onto a 200 fF hold capacitor while the steering pair
    passes its tail current, and in hold the current is steered into R_L through a cascoded HBT.
-   An array driver follows the opposite Q1 base and feeds a fixed cancellation unit and the
-   4-bit array, whose bits are switched by the trim pins through on-chip inverters.
+   An array driver on each side follows efdiff's opposite follower output through a small
+   divider and lag, and feeds a fixed cancellation unit and the 4-bit array, whose bits are
+   switched by the trim pins through on-chip inverters.
 
 ronhold_outbuf
    A degenerated, cascoded pair sits straight on the hold nodes, with no follower in between,
@@ -183,8 +184,14 @@ Trim procedure
 --------------
 
 In hold the input still reaches each hold capacitor through the base-emitter capacitance of
-the off Q1. The array driver on each side follows the opposite Q1 base, which carries the
-inverted signal, so the fixed unit and the selected array bits inject a cancelling charge. An
+the off Q1. The array driver on each side follows efdiff's follower output on the opposite
+side, which carries the inverted signal ahead of efdiff's pair, so the fixed unit and the
+selected array bits inject a cancelling charge. The follower outputs carry no hold step, so the
+driver stays on through every hold edge of a running clock and the cancellation holds at the
+read instant, not only in a long static hold. A 276 ohm resistor into each driver's base and a
+1.3 k bridge between the two bases set the drivers' gain to about 0.7 of the Q1 bases'
+amplitude and delay them by about 5 degrees, which with the driver's own lag into the switches
+puts the array in phase with the Q1 base in hold. An
 array unit is a 1.2 um square cap_cmim (about 2.2 fF), and the bits hold 1, 2, 4 and 8 units. A
 selected bit ties its far plates to the driver through an NMOS switch, and an unselected bit
 parks them at vcc. The hold node therefore sees every unit at every code, and the R_L node sees
@@ -201,7 +208,7 @@ sample.
 
 The code is a static pin setting. The IP holds no register and no logic for it, so each pin is
 tied to gnd or vcc, or driven from a static register outside the IP. For example, the
-committed code 3 puts trim0 and trim1 at vdd and trim2 and trim3 at 0 V.
+committed code 6 puts trim1 and trim2 at vdd and trim0 and trim3 at 0 V.
 
 .. feedthrough table begins (written by scripts/results_table.py)
 

@@ -228,3 +228,120 @@ themselves (row 22). Each row below is now covered by the test or run that it na
        prints the SFDR 10 ps either side.
      - ``sfdr`` at every corner, with the extracted core; the read delay table in the Results
        document.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The design as it stood after the model landed was read again as netlists and as waveforms from
+a clean-clone sign-off run, this time with the sfdr records read as a running converter uses
+them. Three reads worked side by side: one on the records at every corner, one recomputing every
+signed-off figure with separate code, and one taking the model apart term by term. The rows
+below are numbered on from the table above. Row 33 comes from the review of the four-way
+interleaved plan, because that version reuses this core unchanged. Figures in the last column
+are from the sign-off run in the README's table unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - In a running clock the array drivers were cut off by the 0.72 V hold step on the Q1
+       bases that they followed. Their emitters carried about 100 fF and slewed at 15 to
+       24 mV/ps, so the drivers recovered only at about the read instant, and from 15 ps after
+       the core's crossing to the read the held differential followed the input at -27 to
+       -32 dB, worse than with no trim. holdft, read 100 ps into a long hold, never showed it.
+     - high
+     - The drivers follow efdiff's follower outputs, which carry the signal without the hold
+       step, through a divider and lag that put the array in phase with the Q1 base in hold.
+       Their V_BE now moves by 40 to 47 mV from 10 ps after the crossing to the end of hold at
+       every corner (about 0.5 V before).
+     - Rows ``ft_read`` and ``ft_read_mismatch`` (``sfdr.ft_read_db``, -34 dB or less at
+       every corner and under the sfdr mismatch samples); ``tests/test_post.py`` on synthetic
+       held records at -30 and -40 dB in both signs, a record that does not move, a missing
+       node and a garbled time axis.
+   * - 24
+     - The same drivers saturated in track (V_BC +0.54 to +0.65 V), because a follower held
+       their collectors one V_BE under vcc while their bases sat 0.36 V under vcc, and their
+       base current loaded the R_L node nonlinearly. This set the SFDR at fast_hot.
+     - high
+     - With their inputs about 1.44 V under vcc, a 1.1 V collector drop holds each driver's
+       V_CE between about 0.8 V in track and 1.3 V in hold at every corner, and nothing of the
+       drivers loads the R_L node.
+     - ``sfdr`` prints ``vce_track_min_qd_v``, ``vce_hold_max_qd_v`` and the drivers' largest
+       V_BC in each phase at every corner.
+   * - 25
+     - The hold-side cascode Q7 reached 1.55 V at tt and slow_hot and 1.64 V at slow_cold, a
+       few picoseconds after each hold edge, while the locked row checks fast_hot only.
+     - high
+     - The cascode bias is a divider from vcc, so its drop follows the supply and not the
+       resistor corner, and a 4.0 k bleed a side on the Q1 collector node takes cq lower at the
+       end of each hold phase.
+     - Row ``vce_every_corner`` (``sfdr.vce_max_v``, 1.5 V or less at every corner); the worst
+       device is named in the sfdr log.
+   * - 26
+     - The hold-side steering HBT Q5 was saturated through every hold (V_BC +0.61 to +0.72 V),
+       because its base sits at the clock's high level and its collector one V_BE under the
+       cascode bias.
+     - medium
+     - The divider raised the cascode node.
+     - ``sfdr`` prints ``vbc_hold_max_q5_v`` and every steering and cascode HBT's largest
+       forward V_BC in each phase.
+   * - 27
+     - The comparator load pairs saturated, with V_CE down to 0.16 to 0.21 V in track.
+     - medium
+     - The common drop is 1.27 k with 0.49 pF on its node, because a smaller resistor alone
+       let the node swing with the outputs' common-mode steps. The pairs keep 0.44 to 1.30 V.
+     - ``sfdr`` prints ``vce_min_load_v`` and ``vce_max_load_v`` at every corner.
+   * - 28
+     - The model fitted inbuf against the pins, which carry their own expansive third
+       harmonic, and took inbuf's DC gain, which self-heating makes 3 to 4 % high, so it was
+       0.5 to 1.4 dB pessimistic.
+     - medium
+     - inbuf's curve is fitted against the source EMF, and each buffer's curve is scaled to its
+       AC gain at the tone.
+     - The model row at every corner; the model bench prints the record's and the model's
+       HD3 in dBc and degrees at the inbuf output, the Q1 bases, the hold nodes and the
+       outputs; ``tests/test_model.py`` on the EMF referral and the gain scaling.
+   * - 29
+     - The model added outbuf's third harmonic at a fixed 180 degrees, while the record's
+       output stage adds it at 144 to 192 degrees.
+     - medium
+     - outbuf's term is fitted to the clocked core run's outputs at the read delay, from the
+       held value and the followers' slope, as the track-to-hold term is.
+     - As row 28; ``tests/test_model.py`` on a known cubic at a known phase.
+   * - 30
+     - The printed equation (4) took the per-side amplitude into the paper's A I_T1/2 term and
+       read 5.3 to 5.4 dB above the model's own followers.
+     - low
+     - A I_T1 per side; the datasheet and the pinned test value follow. It now reads within
+       0.25 dB of the followers.
+     - ``tests/test_model.py``, the pinned value computed by hand in the test's comment.
+   * - 31
+     - track referred the bandwidth to the gain at 10 MHz, which sits about 0.33 dB under the
+       flat band because of self-heating, so the bandwidth read 3.6 to 4.9 % high.
+     - low
+     - ``bw_ghz`` and ``peaking_db`` are referred to the mean gain from 0.3 to 1 GHz, and
+       ``lf_sag_db`` prints the gain at 10 MHz against it.
+     - ``track`` at every corner; ``tests/test_measure.py`` on a synthetic response with a
+       known sag and pole.
+   * - 32
+     - At the slow corners droop fitted a settling wiggle, not a ramp, so the figure moved
+       with the window by under a picosecond.
+     - low
+     - ``droop_pp_mv``, the largest change of the differential held value over the window, is
+       printed beside the slope.
+     - ``droop`` at every corner; ``tests/test_measure.py`` on a wiggle and a ramp in both
+       polarity orders.
+   * - 33
+     - The Q1 collector node cq was held at the mean of a 50 % duty by 51 ohm and 1 pF, so a
+       channel that tracks one period in four lets it recover toward vcc in the long hold, and
+       Q1 reaches about 1.6 V at the next hold-to-track dip.
+     - high
+     - Open (see ``signoff/pending``).
+     - The ``duty`` bench (``make duty``): the core behind efdiff tracking 50 ps in every
+       400 ps at the four corners, printing ``vce_max_v``, ``q1_vce_max_v`` and cq's drop.

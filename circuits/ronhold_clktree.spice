@@ -24,8 +24,9 @@ XQ1B x1p e1n t1 gnd npn13G2 Nx=4
 * 56 ohm loads for 0.35 V a side
 XRC1A c1 x1n gnd rppd w=10u l=1.91u
 XRC1B c1 x1p gnd rppd w=10u l=1.91u
-* 86 ohm common drop (0.55 V) keeps Q1 out of saturation and Q2 under 1.4 V Vce
-XRCM1 vcc c1 gnd rppd w=12u l=3.75u
+* 113 ohm common drop (0.68 V) lowers the second pair's bases along with its collectors,
+* so Q2 stays within +0.35 V of V_BC and Q1 within +0.34 V
+XRCM1 vcc c1 gnd rppd w=12u l=5.0u
 * 60 ohm hides the mirror's 0.6 pF drain from the pair's common node
 XRT1 t1 s1 gnd rppd w=12u l=2.53u
 XM1 s1 vbn gnd gnd sg13_hv_nmos w=600u l=0.5u ng=60
@@ -37,8 +38,9 @@ XQ2B x2p x1n t2 gnd npn13G2 Nx=4
 * 60 ohm loads for 0.52 V a side, so the core pins keep over 0.4 V at fast_hot
 XRC2A c2 x2n gnd rppd w=12u l=2.53u
 XRC2B c2 x2p gnd rppd w=12u l=2.53u
-* 32 ohm common drop sets the clock high level at vcc - 0.28 V - V_BE
-XRCM2 vcc c2 gnd rppd w=16u l=1.72u
+* 58 ohm common drop sets the clock high level at vcc - 0.47 V - V_BE. The core's hold-side
+* HBT has its collector one V_BE under the cascode bias, and a higher clock saturates it.
+XRCM2 vcc c2 gnd rppd w=16u l=3.36u
 XRT2 t2 s2 gnd rppd w=16u l=2.85u
 XM2 s2 vbn gnd gnd sg13_hv_nmos w=800u l=0.5u ng=80
 
@@ -46,9 +48,9 @@ XM2 s2 vbn gnd gnd sg13_hv_nmos w=800u l=0.5u ng=80
 * 6 mA mean each, 3 to 9 mA over the cycle, Nx 4
 XQ3P cd x2p ckp gnd npn13G2 Nx=4
 XQ3N cd x2n ckn gnd npn13G2 Nx=4
-* 38 ohm shared collector drop (0.48 V) keeps Vce under 1.4 V with the output low,
+* 55 ohm shared collector drop (0.65 V) keeps Vce under 1.4 V with the output low,
 * and 0.9 pF holds it steady through the edges
-XRD vcc cd gnd rppd w=24u l=3.26u
+XRD vcc cd gnd rppd w=24u l=4.83u
 XCD cd vcc cap_cmim w=25u l=25u
 * A mirror straight on ckp/ckn would add 0.6 pF and slow the falling edge to about 35 ps.
 * Instead each output goes through 100 ohm to one 12 mA tail on the common node, which

@@ -288,7 +288,9 @@ are from the sign-off run in the README's table unless another run is named.
        because its base sits at the clock's high level and its collector one V_BE under the
        cascode bias.
      - medium
-     - The divider raised the cascode node.
+     - The divider raised the cascode node, and the clock tree's level shifters put the
+       clock's high level at the steering pairs about 0.2 V lower. Q5's V_BC in hold is now
+       +0.22 to +0.35 V, and the track HBT Q3's in track fell from about +0.33 to +0.11 V.
      - ``sfdr`` prints ``vbc_hold_max_q5_v`` and every steering and cascode HBT's largest
        forward V_BC in each phase.
    * - 27

@@ -5,8 +5,9 @@ DSP-equalized 10 Gb/s multimode-fibre receiver, built on IHP SG13G2 with npn13G2
 sg13_hv MOS. It takes a 300 mVpp differential input from 50 ohm, samples it on a 10 GHz
 differential clock and drives four comparator input pairs. Hold-mode feedthrough through the
 sampling followers' base-emitter capacitance is cancelled by a fixed unit and a 4-bit trimmed
-cap_cmim array on each side, cross-coupled from the opposite side's signal. Its main figure is
-SFDR near Nyquist. The core (followers, steering pairs, hold capacitors, drivers and arrays)
+cap_cmim array on each side, driven with the opposite side's signal, which is taken at efdiff's
+followers ahead of the hold step so that the cancellation holds at the read instant of a running
+clock. Its main figure is SFDR near Nyquist. The core (followers, steering pairs, hold capacitors, drivers and arrays)
 is drawn from the kit's PCells as two mirror-symmetric halves, and every testbench simulates
 it extracted.
 
@@ -86,7 +87,8 @@ which every bench then uses at every corner; the sweep's table is in the Results
 read delay that every bench uses. `make layout` draws the core into `build/gds/`, and
 `make layout-png` redraws its picture. `make crossed` runs every bench but function once at the
 crossings beyond the locked corners (fast and cold, slow at high supply, passives against
-transistors), outside CI.
+transistors), outside CI. `make duty` runs the core behind efdiff at one interleaved channel's
+duty (50 ps of track in every 400 ps) at the four corners, also outside CI.
 
 The behavioural model (`model/ronhold.sv`, real-number SystemVerilog for Icarus Verilog) takes its
 parameters from block simulations at each corner. Its bench, `model`, is part of the sign-off
@@ -123,5 +125,5 @@ not use.
 | layout | the drawn core (`ronhold_core.py`, klayout.db and the kit's PCells) and its picture |
 | model | the real-number model and its testbench |
 | scripts | the trim and read-delay sweeps, the model spectra, the datasheet's plots and the results tables |
-| signoff | the sign-off configurations, the locked limits and the open list; `crossed/` holds the crossed corners, which CI does not run |
+| signoff | the sign-off configurations, the locked limits and the open list; `crossed/` holds the crossed corners and `duty/` the duty bench, which CI does not run |
 | doc | the datasheet, the design review, failures met, results and attempts on missed rows |

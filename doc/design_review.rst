@@ -344,6 +344,8 @@ are from the sign-off run in the README's table unless another run is named.
        channel that tracks one period in four lets it recover toward vcc in the long hold, and
        Q1 reaches about 1.6 V at the next hold-to-track dip.
      - high
-     - Open (see ``signoff/pending``).
+     - Open. A clamp on cq referred to vcc held Q1 at 1.31 to 1.37 V at one track phase in
+       four in the schematic, but it is not drawn (the Duty attempts document and
+       ``signoff/pending``).
      - The ``duty`` bench (``make duty``): the core behind efdiff tracking 50 ps in every
        400 ps at the four corners, printing ``vce_max_v``, ``q1_vce_max_v`` and cq's drop.

@@ -252,3 +252,19 @@ Model's outbuf term fitted on unsettled reads
    read -75 dBc at 54 degrees at tt, because the outputs are still settling over the first hold
    phases. The fit now starts at the fifth read (residual 6.9 uV, -69.6 dBc at 173 degrees,
    against -67.0 dBc at 195 degrees from the transistor record).
+
+New drivers over-cancelled at code 3
+   With the drivers on efdiff's follower outputs at their full gain, code 3 already
+   over-cancelled in the extracted core. The follower outputs carry 0.96 of the Q1 bases'
+   amplitude in hold, not the 0.65 that the pair's gain suggested, and the unselected units'
+   far plates couple 3.1 to 4.6 fF of drawn wiring to the driver node while their small PMOS
+   parks hold them only weakly. A 276 ohm resistor into each driver's base and a 1.3 k bridge
+   between the bases now take the drivers to about 0.7 of the bases' amplitude, with a lag of
+   about 5 degrees that puts the arrays in phase with the Q1 base, and the trim sweep lands on
+   code 6.
+
+Lower clock level saturated the clock tree
+   Lowering the clock's high level at the steering pairs by 0.2 V, to take the hold-side
+   steering HBT out of saturation, saturates the clock tree's second CML pair unless both
+   stages' common drops move with it. Both drops and the output followers' collector drop were
+   resized together (113, 58 and 55 ohm), and the tree draws 0.5 mA less.

@@ -262,9 +262,3 @@ New drivers over-cancelled at code 3
    between the bases now take the drivers to about 0.7 of the bases' amplitude, with a lag of
    about 5 degrees that puts the arrays in phase with the Q1 base, and the trim sweep lands on
    code 6.
-
-Lower clock level saturated the clock tree
-   Lowering the clock's high level at the steering pairs by 0.2 V, to take the hold-side
-   steering HBT out of saturation, saturates the clock tree's second CML pair unless both
-   stages' common drops move with it. Both drops and the output followers' collector drop were
-   resized together (113, 58 and 55 ohm), and the tree draws 0.5 mA less.

@@ -49,16 +49,19 @@ Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OP
 <!-- results table ends -->
 
 Rows marked pending are listed with their reasons in `signoff/pending`, which CI prints. The
-project's acq row is missed at slow_hot and fast_hot (the Acquisition attempts document has three
-attempts). The model row compares the real-number model's SFDR with the transistor record at each
-corner; the datasheet has the model's fitted figures, its spectra and the
-trim procedure.
+project's acq row is missed at tt and fast_hot (the Acquisition attempts document has four
+attempts). The project's ft_read rows hold the feedthrough at the read instant of the running
+clock, which is where the cancellation is used, and vce_every_corner holds the specification's
+1.5 V at every corner. The model row compares the real-number model's SFDR with the transistor
+record at each corner; the datasheet has the model's fitted figures, its spectra and the trim
+procedure. The track_bw_stretch row is referred to the flat band from 0.3 to 1 GHz since the
+bench stopped referring it to 10 MHz, where self-heating leaves a sag of about 0.3 dB.
 
 `signoff run signoff/ronhold_core.toml` holds the drawn core alone to zero DRC errors, an LVS
 match and its hold-mode feedthrough row (core_holdft), with the other blocks from their
 schematics around it. Its last run (2026-12-20) gave SIGNOFF PASS: zero DRC errors, an LVS
-match of 91 devices, core_holdft between -43.1 dB (fast_hot) and -36.6 dB (slow_hot), and the
-planted layout fault caught. The layout (146.8 um x 58.9 um) is in `doc/ronhold_core_layout.png`,
+match of 87 devices, core_holdft between -48.5 dB (tt) and -44.0 dB (slow_hot), and the planted
+layout fault caught. The layout (146.8 um x 58.9 um) is in `doc/ronhold_core_layout.png`,
 and the Results document has the crossed corners, the trim and read-delay sweeps and the run
 times.
 

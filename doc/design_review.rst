@@ -259,7 +259,9 @@ are from the sign-off run in the README's table unless another run is named.
      - The drivers follow efdiff's follower outputs, which carry the signal without the hold
        step, through a divider and lag that put the array in phase with the Q1 base in hold.
        Their V_BE now moves by 40 to 47 mV from 10 ps after the crossing to the end of hold at
-       every corner (about 0.5 V before).
+       every corner (about 0.5 V before), and the feedthrough at the read is -38.2, -36.6,
+       -35.9 and -40.5 dB (tt, slow_cold, slow_hot, fast_hot), -35.7 dB at worst under
+       mismatch.
      - Rows ``ft_read`` and ``ft_read_mismatch`` (``sfdr.ft_read_db``, -34 dB or less at
        every corner and under the sfdr mismatch samples); ``tests/test_post.py`` on synthetic
        held records at -30 and -40 dB in both signs, a record that does not move, a missing
@@ -281,8 +283,8 @@ are from the sign-off run in the README's table unless another run is named.
      - The cascode bias is a divider from vcc, so its drop follows the supply and not the
        resistor corner, and a 4.0 k bleed a side on the Q1 collector node takes cq lower at the
        end of each hold phase.
-     - Row ``vce_every_corner`` (``sfdr.vce_max_v``, 1.5 V or less at every corner); the worst
-       device is named in the sfdr log.
+     - Row ``vce_every_corner`` (``sfdr.vce_max_v``, 1.5 V or less at every corner; 1.28 to
+       1.38 V, inside the 1.4 V design budget); the worst device is named in the sfdr log.
    * - 26
      - The hold-side steering HBT Q5 was saturated through every hold (V_BC +0.61 to +0.72 V),
        because its base sits at the clock's high level and its collector one V_BE under the

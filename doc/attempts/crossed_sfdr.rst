@@ -163,3 +163,13 @@ and 3), against
 the specification's 44 dB stretch row. Neither is in the design, which stays at 42.7 dB there
 (the Crossed corners table of the Results document), where the 38 dB row holds. The item stays
 in ``signoff/pending``.
+
+Attempt 4: the array drivers off the R_L node
+---------------------------------------------
+
+The array drivers' bases no longer sit on the R_L node, so their base current no longer loads
+it. With that change and the cascode divider, the bleed on cq and the lower clock level,
+``signoff sim signoff/crossed/ronhold_crossed.toml sfdr`` at the nine crossings (2026-12-20)
+read 55.6 dB at slow_cold_fast_passives (42.7 dB before) and 51.5 dB at worst, at
+fast_hot_low. Every crossing is over the project's 44 dB, and the item has left
+``signoff/pending``.

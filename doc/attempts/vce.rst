@@ -154,3 +154,18 @@ input HBT), with Q7 at most 1.358 V and Q1 at most 1.372 V. It is not in the des
 stays as in the sign-off run in the README's table: Q7 at 1.55 V at tt and slow_hot and 1.64 V
 at slow_cold, and the specification's vce row met at fast_hot with 1.404 V. The item stays in
 ``signoff/pending``.
+
+Attempt 4: attempt 2 with the new drivers and a lower clock level
+-----------------------------------------------------------------
+
+Attempt 2's divider and bleed went back into the design once the array drivers had moved to
+efdiff's follower outputs, together with a clock high level at the steering pairs about 0.2 V
+lower. The sign-off run in the README's table (``signoff run signoff/ronhold.toml``,
+2026-12-20) read ``vce_max_v`` 1.369 V (tt, efdiff's cascode), 1.383 V (slow_cold, inbuf's input
+HBT), 1.282 V (slow_hot, Q1n) and 1.345 V (fast_hot, efdiff's cascode), inside the 1.4 V budget
+at every locked corner, and the project's new row ``vce_every_corner`` holds the
+specification's 1.5 V there. The crossed corners read 1.47 V at worst (efdiff's cascode at
+slow_cold_fast_passives), under 1.5 V but over the 1.4 V budget at slow_cold_high (1.43 V),
+fast_cold (1.45 V) and slow_cold_fast_passives. The locked-corner item has left
+``signoff/pending``. At one track phase in four the core's Q1 still exceeds the budget (the
+Duty attempts document).

@@ -179,9 +179,8 @@ corners table of the Results document). The item stays in ``signoff/pending``.
 Attempt 4: the array drivers off the hold step
 ----------------------------------------------
 
-The array drivers now follow efdiff's follower outputs, which carry no hold step, so the driver
-nodes no longer fall by a level-dependent amount in each hold and the arrays no longer turn the
-step into differential droop. With that change and the cascode divider, the bleed on cq and the
+The array drivers now follow efdiff's follower outputs, which carry no hold step. With that
+change and the cascode divider, the bleed on cq and the
 lower clock level, ``signoff sim signoff/crossed/ronhold_crossed.toml droop`` at the nine
 crossings (2026-12-20) read 1.90 mV at fast_cold_slow_passives and fast_hot_slow_passives
 (3.30 mV before) and 2.40 mV at worst, at the slow crossings with fast passives. Every crossing

@@ -164,7 +164,7 @@ lower. The sign-off run in the README's table (``signoff run signoff/ronhold.tom
 2026-12-20) read ``vce_max_v`` 1.369 V (tt, efdiff's cascode), 1.383 V (slow_cold, inbuf's input
 HBT), 1.282 V (slow_hot, Q1n) and 1.345 V (fast_hot, efdiff's cascode), inside the 1.4 V budget
 at every locked corner, and the project's new row ``vce_every_corner`` holds the
-specification's 1.5 V there. The crossed corners read 1.47 V at worst (efdiff's cascode at
+specification's 1.5 V there. The crossed corners read 1.47 V at worst (the core's array driver QDn at
 slow_cold_fast_passives), under 1.5 V but over the 1.4 V budget at slow_cold_high (1.43 V),
 fast_cold (1.45 V) and slow_cold_fast_passives. The locked-corner item has left
 ``signoff/pending``. At one track phase in four the core's Q1 still exceeds the budget (the

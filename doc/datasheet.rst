@@ -59,7 +59,9 @@ ronhold_outbuf
 
 ronhold_clktree
    The clock pins are terminated by 50 ohm to vcc. Input followers, two CML stages and
-   emitter-follower outputs bring the clock to the steering pairs.
+   emitter-follower outputs bring the clock to the steering pairs. Its high level there sits
+   1.31 to 1.47 V under vcc, low enough to keep the hold-side steering HBT out of saturation
+   under the cascode.
 
 ronhold_bias
    A diode-connected sg13_hv_nmos takes the 100 uA reference, and every tail mirrors it in
@@ -402,14 +404,13 @@ Layout
 The drawn block is ronhold_core, with its followers, steering pairs and cascodes, tails, array
 drivers, hold capacitors and both cancellation arrays. ``layout/ronhold_core.py`` draws it with
 klayout.db from the kit's PCells. One half is drawn once and placed twice, mirrored about a
-vertical axis, and the cross-coupled driver wiring crosses that axis on the same layers from
-both sides. The hold capacitor and array of each half sit in a grid inside a ring of dummy
+vertical axis, and the cross-coupled driver inputs cross that axis on the same layers from
+both sides. The drivers' inputs from efdiff's follower outputs are labelled on the bottom edge. The hold capacitor and array of each half sit in a grid inside a ring of dummy
 cap_cmim units whose plates are both tied to gnd. The cascode bias, the shared collector
 capacitor and the trim buffers sit in a column on the axis.
 
 The core sign-off run recorded in the Results document gives an area of 146.8 um x 58.9 um,
-zero DRC errors in the kit's deck, an LVS match of 91 devices and 13 ports, and 730 fF of
-extracted wiring. In the whole-IP sign-off every testbench simulates this core extracted with
+zero DRC errors in the kit's deck and an LVS match of 87 devices. In the whole-IP sign-off every testbench simulates this core extracted with
 capacitance only, and the other blocks from their schematics with estimated wire loads.
 
 .. image:: ronhold_core_layout.png

@@ -219,10 +219,10 @@ Hold-mode feedthrough of a full-scale 4.84375 GHz tone at the outputs, from the 
 ========= ========= =================
 Corner    Code 0 dB Committed code dB
 ========= ========= =================
-tt        -31.8     -43.0
-slow_cold -31.1     -39.8
-slow_hot  -31.4     -36.6
-fast_hot  -32.9     -43.2
+tt        -29.7     -48.7
+slow_cold -29.1     -46.0
+slow_hot  -29.5     -44.2
+fast_hot  -30.6     -45.0
 ========= ========= =================
 
 .. feedthrough table ends
@@ -252,25 +252,28 @@ From `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OP
 ==================== ========= ====== ========= ======== ======== ==================== =================== ========================
 Row                  Limit     tt     slow_cold slow_hot fast_hot Mismatch             Status              Source
 ==================== ========= ====== ========= ======== ======== ==================== =================== ========================
-function_tt          >= 30 dB  50.11  -         -        -        -                    met                 extracted core
-function             >= 30 dB  50.11  50.28     47.77    47.08    -                    met                 extracted core
-track_bw             >= 12 GHz 19.65  16.69     15.18    22.45    -                    met                 extracted core
-sfdr                 >= 38 dB  52.43  55.91     53.49    47.17    -                    met                 extracted core
-sfdr_mismatch        >= 38 dB  -      -         -        -        46.24 (worst of 5)   met                 extracted core
-holdft               <= -34 dB -43.02 -39.83    -36.61   -43.19   -                    met                 extracted core
-holdft_mismatch      <= -34 dB -      -         -        -        -39.24 (worst of 10) met                 extracted core
-droop                <= 3 mV   1.792  0.07992   0.07992  0.3507   -                    met                 extracted core
-s11                  <= -10 dB -13.61 -11.89    -11.88   -15.91   -                    met                 extracted core
-noise                <= 450 uV 321.9  324.7     402.6    340.2    -                    met                 extracted core
-power                <= 350 mW 331.1  -         -        -        -                    met                 extracted core
-vce                  <= 1.5 V  -      -         -        1.404    -                    met                 extracted core
-stability            <= 15 %   0.1235 0.1048    0.1302   0.1578   -                    met                 extracted core
-model                <= 3 dB   1.645  2.171     1.002    0.1508   -                    met                 model and extracted core
-sfdr_stretch         >= 44 dB  52.43  55.91     53.49    47.17    -                    stretch, not gating extracted core
-track_bw_stretch     >= 16 GHz 19.65  16.69     15.18    22.45    -                    stretch, not gating extracted core
-q1_off_margin        >= 0.35 V 0.5768 0.6049    0.4873   0.5328   -                    met                 extracted core
-q1_off_margin_trough >= 0.35 V 0.53   0.5489    0.5589   0.5126   -                    met                 extracted core
-acq                  <= 1 %    0.8557 0.2641    1.315    1.11     -                    pending             extracted core
+function_tt          >= 30 dB  46.73  -         -        -        -                    met                 extracted core
+function             >= 30 dB  46.73  51.52     52.27    45.78    -                    met                 extracted core
+track_bw             >= 12 GHz 21.88  18.44     16.72    25.15    -                    met                 extracted core
+sfdr                 >= 38 dB  55.26  56.72     52.47    52.49    -                    met                 extracted core
+sfdr_mismatch        >= 38 dB  -      -         -        -        53.33 (worst of 5)   met                 extracted core
+holdft               <= -34 dB -48.71 -46       -44.2    -45.03   -                    met                 extracted core
+holdft_mismatch      <= -34 dB -      -         -        -        -43.33 (worst of 10) met                 extracted core
+droop                <= 3 mV   1.481  1.31      1.31     1.412    -                    met                 extracted core
+s11                  <= -10 dB -13.61 -11.88    -11.88   -15.91   -                    met                 extracted core
+noise                <= 450 uV 325.6  328.2     407.7    344.5    -                    met                 extracted core
+power                <= 350 mW 334.2  -         -        -        -                    met                 extracted core
+vce                  <= 1.5 V  -      -         -        1.345    -                    met                 extracted core
+stability            <= 15 %   0.1235 0.1048    0.1303   0.1578   -                    met                 extracted core
+model                <= 3 dB   0.1254 0.494     1.184    0.467    -                    met                 model and extracted core
+sfdr_stretch         >= 44 dB  55.26  56.72     52.47    52.49    -                    stretch, not gating extracted core
+track_bw_stretch     >= 16 GHz 21.88  18.44     16.72    25.15    -                    stretch, not gating extracted core
+q1_off_margin        >= 0.35 V 0.5728 0.5957    0.6288   0.5331   -                    met                 extracted core
+q1_off_margin_trough >= 0.35 V 0.539  0.5546    0.5814   0.5234   -                    met                 extracted core
+ft_read              <= -34 dB -38.15 -36.62    -35.87   -40.53   -                    met                 extracted core
+ft_read_mismatch     <= -34 dB -      -         -        -        -35.73 (worst of 5)  met                 extracted core
+vce_every_corner     <= 1.5 V  1.369  1.383     1.282    1.345    -                    met                 extracted core
+acq                  <= 1 %    1.386  0.8334    0.1093   1.273    -                    pending             extracted core
 ==================== ========= ====== ========= ======== ======== ==================== =================== ========================
 
 .. results table ends
@@ -333,31 +336,48 @@ there by design; at the hold nodes and the outputs they agree within about 1 dB.
 
 .. model table begins (written by scripts/results_table.py)
 
-The model bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN, at every corner with the core extracted. The HD3 figures are at full scale and 4.84375 GHz, each for its block alone.
+The model bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN, at every corner with the core extracted. The HD3 figures are at full scale and 4.84375 GHz, inbuf and efdiff each for the block alone, outbuf as its fitted term at the hold nodes' amplitude.
 
-================================ ====== ========= ======== ========
-Figure                           tt     slow_cold slow_hot fast_hot
-================================ ====== ========= ======== ========
-Model SFDR dB                    50.79  53.74     52.49    47.02
-Transistor SFDR dB               52.43  55.91     53.49    47.17
-Difference dB                    1.645  2.171     1.002    0.1508
-Model SFDR, noise on, dB         52.87  56.15     56.34    48.74
-Two-pole bandwidth GHz           20.94  20.03     19.5     22.02
-Two-pole Q                       0.6855 0.6648    0.6553   0.7002
-inbuf HD3 dBc                    -58.05 -57.97    -56.94   -57.92
-efdiff HD3 dBc                   -67.51 -69.33    -67.59   -64.67
-outbuf HD3 dBc                   -61.55 -64.26    -64.35   -58.77
-I_T1 mA                          6.225  5.92      5.808    6.52
-C_H fF                           314.8  341.2     342      288.4
-Equation (4) HD3 dBc             -73.86 -71.66    -69      -75.77
-Followers HD3 dBc                -79.24 -77.08    -74.34   -81.12
-Track-to-hold HD3 dBc            -56.48 -59.53    -53.75   -50.66
-Feedthrough, code 0, dB          -31.72 -31.07    -31.38   -32.76
-Feedthrough line at the code, dB -35.77 -32.99    -32.56   -38.2
-Feedthrough, code 15, dB         -22.15 -22.83    -23.15   -21.79
-Droop mV in 50 ps                0.7197 -0.4343   1.716    1.129
-Held noise uV rms                503.2  504.7     601.6    524.5
-================================ ====== ========= ======== ========
+======================================= ====== ========= ======== ========
+Figure                                  tt     slow_cold slow_hot fast_hot
+======================================= ====== ========= ======== ========
+Model SFDR dB                           55.39  57.22     53.66    52.95
+Transistor SFDR dB                      55.26  56.72     52.47    52.49
+Difference dB                           0.1254 0.494     1.184    0.467
+Model SFDR, noise on, dB                57.9   57.87     55.99    56.1
+Two-pole bandwidth GHz                  26.81  25.12     22       27.49
+Two-pole Q                              0.67   0.6501    0.6597   0.6922
+inbuf HD3 dBc                           -59.5  -59.34    -58.26   -59.43
+efdiff HD3 dBc                          -67.72 -69.16    -67.77   -65.5
+outbuf HD3 dBc                          -65.93 -71.23    -68.8    -62.01
+outbuf HD3 degrees                      172.4  149.6     157.5    176.9
+I_T1 mA                                 6.045  5.718     5.845    6.371
+C_H fF                                  315.9  342.7     343.6    289.2
+Equation (4) HD3 dBc                    -79.01 -76.63    -74.9    -81.09
+Followers HD3 dBc                       -78.67 -76.3     -74.61   -80.76
+Track-to-hold HD3 dBc                   -62.16 -59.14    -53.08   -57.75
+Feedthrough, code 0, dB                 -29.61 -29.05    -29.39   -30.51
+Feedthrough line at the code, dB        -40.34 -38.61    -37.97   -41.1
+Feedthrough, code 15, dB                -27.93 -28.94    -29.09   -26.96
+Droop mV in 50 ps                       1.414  1.625     2.848    1.323
+Held noise uV rms                       500.8  502.5     599.2    521.8
+Record HD3 at the inbuf output, dBc     -59.66 -59.65    -58.48   -59.41
+Record HD3 at the inbuf output, degrees 188.3  189.5     193.3    189.3
+Model HD3 at the inbuf output, dBc      -59.5  -59.34    -58.26   -59.43
+Model HD3 at the inbuf output, degrees  180    180       180      180
+Record HD3 at the Q1 bases, dBc         -55.81 -56.82    -54.12   -53.73
+Record HD3 at the Q1 bases, degrees     217.5  217.6     226.6    226.8
+Model HD3 at the Q1 bases, dBc          -57.37 -58.02    -57.18   -56.39
+Model HD3 at the Q1 bases, degrees      177.6  177.9     177.2    177.4
+Record HD3 at the hold nodes, dBc       -58.53 -57.91    -53.09   -55.53
+Record HD3 at the hold nodes, degrees   215.7  234.2     251      225
+Model HD3 at the hold nodes, dBc        -57.83 -57.94    -53.84   -55.65
+Model HD3 at the hold nodes, degrees    204.2  219.6     244.4    219.4
+Record HD3 at the outputs, dBc          -55.26 -56.72    -52.47   -52.49
+Record HD3 at the outputs, degrees      203.5  222.5     239.3    209.8
+Model HD3 at the outputs, dBc           -55.39 -57.22    -53.66   -52.95
+Model HD3 at the outputs, degrees       195.7  209.3     234.9    206.5
+======================================= ====== ========= ======== ========
 
 .. model table ends
 

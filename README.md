@@ -25,30 +25,35 @@ it extracted.
 <!-- results table begins: written by scripts/results_table.py -->
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | mismatch (tt) | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= 30 dB | 50.11 |  |  |  |  | met |
-| function | >= 30 dB | 50.11 | 50.28 | 47.77 | 47.08 |  | met |
-| track_bw | >= 12 GHz | 19.65 | 16.69 | 15.18 | 22.45 |  | met |
-| sfdr | >= 38 dB | 52.43 | 55.91 | 53.49 | 47.17 |  | met |
-| sfdr_mismatch | >= 38 dB |  |  |  |  | 46.24 (worst of 5) | met |
-| holdft | <= -34 dB | -43.02 | -39.83 | -36.61 | -43.19 |  | met |
-| holdft_mismatch | <= -34 dB |  |  |  |  | -39.24 (worst of 10) | met |
-| droop | <= 3 mV | 1.792 | 0.07992 | 0.07992 | 0.3507 |  | met |
-| s11 | <= -10 dB | -13.61 | -11.89 | -11.88 | -15.91 |  | met |
-| noise | <= 450 uV | 321.9 | 324.7 | 402.6 | 340.2 |  | met |
-| power | <= 350 mW | 331.1 |  |  |  |  | met |
-| vce | <= 1.5 V |  |  |  | 1.404 |  | met |
-| stability | <= 15 % | 0.1235 | 0.1048 | 0.1302 | 0.1578 |  | met |
-| model | <= 3 dB | 1.645 | 2.171 | 1.002 | 0.1508 |  | met |
-| sfdr_stretch | >= 44 dB | 52.43 | 55.91 | 53.49 | 47.17 |  | stretch, not gating |
-| track_bw_stretch | >= 16 GHz | 19.65 | 16.69 | 15.18 | 22.45 |  | stretch, not gating |
-| q1_off_margin | >= 0.35 V | 0.5768 | 0.6049 | 0.4873 | 0.5328 |  | met |
-| q1_off_margin_trough | >= 0.35 V | 0.53 | 0.5489 | 0.5589 | 0.5126 |  | met |
-| acq | <= 1 % | 0.8557 | 0.2641 | 1.315 | 1.11 |  | pending |
+| function_tt | >= 30 dB | 46.73 |  |  |  |  | met |
+| function | >= 30 dB | 46.73 | 51.52 | 52.27 | 45.78 |  | met |
+| track_bw | >= 12 GHz | 21.88 | 18.44 | 16.72 | 25.15 |  | met |
+| sfdr | >= 38 dB | 55.26 | 56.72 | 52.47 | 52.49 |  | met |
+| sfdr_mismatch | >= 38 dB |  |  |  |  | 53.33 (worst of 5) | met |
+| holdft | <= -34 dB | -48.71 | -46 | -44.2 | -45.03 |  | met |
+| holdft_mismatch | <= -34 dB |  |  |  |  | -43.33 (worst of 10) | met |
+| droop | <= 3 mV | 1.481 | 1.31 | 1.31 | 1.412 |  | met |
+| s11 | <= -10 dB | -13.61 | -11.88 | -11.88 | -15.91 |  | met |
+| noise | <= 450 uV | 325.6 | 328.2 | 407.7 | 344.5 |  | met |
+| power | <= 350 mW | 334.2 |  |  |  |  | met |
+| vce | <= 1.5 V |  |  |  | 1.345 |  | met |
+| stability | <= 15 % | 0.1235 | 0.1048 | 0.1303 | 0.1578 |  | met |
+| model | <= 3 dB | 0.1254 | 0.494 | 1.184 | 0.467 |  | met |
+| sfdr_stretch | >= 44 dB | 55.26 | 56.72 | 52.47 | 52.49 |  | stretch, not gating |
+| track_bw_stretch | >= 16 GHz | 21.88 | 18.44 | 16.72 | 25.15 |  | stretch, not gating |
+| q1_off_margin | >= 0.35 V | 0.5728 | 0.5957 | 0.6288 | 0.5331 |  | met |
+| q1_off_margin_trough | >= 0.35 V | 0.539 | 0.5546 | 0.5814 | 0.5234 |  | met |
+| ft_read | <= -34 dB | -38.15 | -36.62 | -35.87 | -40.53 |  | met |
+| ft_read_mismatch | <= -34 dB |  |  |  |  | -35.73 (worst of 5) | met |
+| vce_every_corner | <= 1.5 V | 1.369 | 1.383 | 1.282 | 1.345 |  | met |
+| acq | <= 1 % | 1.386 | 0.8334 | 0.1093 | 1.273 |  | pending |
 
 Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN. Every row runs with ronhold_core drawn and extracted (capacitance only) and the other blocks from their schematics with estimated wire loads; s11, which the specification asks on the schematic, runs the same way. Rows below the specification's are the project's own.
 <!-- results table ends -->
 
-Rows marked pending are listed with their reasons in `signoff/pending`, which CI prints. The
+The table is the sign-off run of the clean-clone `.ci/run` of 2026-12-20 (the Results document
+has its time). Rows marked pending are listed with their reasons in `signoff/pending`, which CI
+prints. The
 project's acq row is missed at tt and fast_hot (the Acquisition attempts document has four
 attempts). The project's ft_read rows hold the feedthrough at the read instant of the running
 clock, which is where the cancellation is used, and vce_every_corner holds the specification's

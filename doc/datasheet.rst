@@ -232,6 +232,11 @@ line at the same corner. The model's line passes through its two long-hold runs 
 15, so it is a first-order description between them, and the holdft row judges the circuit
 itself.
 
+The plots of this datasheet (trim, track response, sfdr spectrum and model SFDR) were drawn by
+``make plots`` and ``make spectra`` from the sign-off run before the array drivers moved to
+efdiff's follower outputs, when the trim code was 3, and have not been redrawn for this
+revision. The tables are from the current run.
+
 .. image:: datasheet_trim.png
    :alt: Feedthrough against trim code at tt, the trim sweep and the model's line
 

@@ -4,6 +4,7 @@
 .include ../circuits/ronhold_clktree.spice
 .include ../circuits/ronhold_efdiff.spice
 .include ../circuits/ronhold_core.spice
+.include ../circuits/ronhold_cqdrop.spice
 .include ../circuits/ronhold_outbuf.spice
 .include ../circuits/ronhold_cmpload.spice
 .include trim_code.inc
@@ -30,7 +31,8 @@ xef bufp bufn qbp qbn folp foln vbn vcc 0 ronhold_efdiff
 * ammeters for the current that the core draws from efdiff
 Vqp qbp qcp 0
 Vqn qbn qcn 0
-xcore qcp qcn folp foln holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc 0 ronhold_core
+xcore qcp qcn folp foln holdp holdn ckp ckn trim0 trim1 trim2 trim3 cq vbn vcc 0 ronhold_core
+xcq cq vcc 0 ronhold_cqdrop
 xout holdp holdn outp outn vbn vcc 0 ronhold_outbuf
 xload1 outp outn vbn vcl 0 ronhold_cmpload
 xload2 outp outn vbn vcl 0 ronhold_cmpload
@@ -52,3 +54,4 @@ XWT0 trim0 0 cparasitic c=5f
 XWT1 trim1 0 cparasitic c=5f
 XWT2 trim2 0 cparasitic c=5f
 XWT3 trim3 0 cparasitic c=5f
+XWCQ cq 0 cparasitic c=3f

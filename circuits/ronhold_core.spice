@@ -1,21 +1,17 @@
 * ronhold_core: switched emitter followers with trimmed feedthrough cancellation
 
-.subckt ronhold_core inp inn dinp dinn holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc gnd
+.subckt ronhold_core inp inn dinp dinn holdp holdn ckp ckn trim0 trim1 trim2 trim3 cq vbn vcc gnd
 * followers Q1
 * 6 mA into a 120 ohm R_L pulls the base down by 0.72 V in hold (0.65 V with the bcs R_L),
 * which keeps Q1 off with the base amplitude of 110 mV that the gain ahead of it gives.
 XQ1p cq inp holdp gnd npn13G2 Nx=6   $ I_T1 = 6 mA at 1 mA per Nx
 XQ1n cq inn holdn gnd npn13G2 Nx=6
 
-* shared collector drop and bleed
-* Q1 draws I_T1 in track only, so without the bleed cq climbs to 0.2 V under vcc by the end of
-* each hold phase, just when the track HBT pulls the hold node down ahead of the base. With the
-* bleed cq sits 0.22 to 0.55 V under vcc, which holds Q1's Vce under 1.38 V through that dip and
-* leaves 0.47 V at the signal's peak.
-XRQ vcc cq gnd rppd w=10u l=1.7u   $ 51 ohm
+* local bypass of the shared collector node
+* The drop and the bleeds that set cq's level sit in ronhold_cqdrop, outside the core, so that
+* the four cores of the interleaved version share one DC path. Each core keeps its own 1 pF,
+* because its 12 mA track pulse must close locally and not through the strap between cores.
 XCQ cq gnd cap_cmim w=26u l=26u   $ 1 pF keeps the drop from following each track phase in full
-XRBp cq gnd gnd rppd w=0.5u l=7.5u   $ 4.0 k, 0.74 mA
-XRBn cq gnd gnd rppd w=0.5u l=7.5u
 
 * steering pairs
 XQ3p holdp ckp tailp gnd npn13G2 Nx=6   $ track side

@@ -4,6 +4,7 @@
 .include ronhold_inbuf.spice
 .include ronhold_efdiff.spice
 .include ronhold_core.spice
+.include ronhold_cqdrop.spice
 .include ronhold_outbuf.spice
 .include ronhold_clktree.spice
 
@@ -11,7 +12,8 @@
 xbias iref vbn vcc gnd ronhold_bias
 xin inp inn bufp bufn vbn vcc gnd ronhold_inbuf
 xef bufp bufn qbp qbn folp foln vbn vcc gnd ronhold_efdiff
-xcore qbp qbn folp foln holdp holdn ckp ckn trim0 trim1 trim2 trim3 vbn vcc gnd ronhold_core
+xcore qbp qbn folp foln holdp holdn ckp ckn trim0 trim1 trim2 trim3 cq vbn vcc gnd ronhold_core
+xcq cq vcc gnd ronhold_cqdrop
 xout holdp holdn outp outn vbn vcc gnd ronhold_outbuf
 xclk ckinp ckinn ckp ckn vbn vcc gnd ronhold_clktree
 
@@ -30,4 +32,5 @@ XWT0 trim0 gnd cparasitic c=5f
 XWT1 trim1 gnd cparasitic c=5f
 XWT2 trim2 gnd cparasitic c=5f
 XWT3 trim3 gnd cparasitic c=5f
+XWCQ cq gnd cparasitic c=3f   $ 20 um from the core's axis to the drop
 .ends ronhold_top

@@ -140,8 +140,8 @@ The attempt was not run with function, track, acq, sparam, noise, step or model,
 slow_cold or fast_hot, nor under mismatch. The vce row at fast_hot, the core's coreft row and
 the other crossings were not run either. It was kept at first.
 
-Attempt 2: attempt 1 with the other changes of the same issue
---------------------------------------------------------------
+Attempt 2: attempt 1 with the cascode divider and the efdiff bleed
+------------------------------------------------------------------
 
 Attempt 1 was landed together with the cascode bias divider and cq bleed of the Vce budget
 attempts document and the larger efdiff bleed resistor of the SFDR attempts at the crossed

@@ -127,8 +127,8 @@ stability and model rows, the mismatch rows, sfdr at slow_hot and the other cros
 (slow_hot_fast_passives among them) were not run with the change. The track_bw_stretch row
 (16 GHz) stays missed at slow_hot, as it was before.
 
-Attempt 2: attempt 1 with the other changes of the same issue
---------------------------------------------------------------
+Attempt 2: attempt 1 with the cascode divider and the stronger drivers
+----------------------------------------------------------------------
 
 Attempt 1 was landed together with the cascode bias divider and cq bleed of the Vce budget
 attempts document and the stronger array drivers of the Droop attempts at the crossed corners

@@ -122,8 +122,8 @@ corners were not run either. The divider's drop follows the supply, so it is lar
 high-supply crossings, and slow_cold_high (3.465 V, -10 C, 1.66 V before), where Q7's V_BE is
 also largest, is the first crossing to run.
 
-Attempt 3: attempt 2 with the other changes of the same issue
---------------------------------------------------------------
+Attempt 3: attempt 2 with the stronger drivers and the efdiff bleed
+-------------------------------------------------------------------
 
 Attempt 2 was landed together with two changes made for rows at the crossed corners: the array
 drivers at Nx 4 with 560 ohm pull-downs (the Droop attempts at the crossed corners document) and

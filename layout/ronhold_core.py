@@ -155,9 +155,7 @@ S_Y = [52.5, 53.2, 53.9, 54.6]
 # shared collector node: one bar through both Q1 collectors, TopMetal1 over it out to XCQ
 CQ_BAR = (21.9, 24.58)
 CQ_LOW_TOP = 24.0       # Metal4 part of the bar, held clear of the input feeder
-VCC_BAR = (17.65, 19.45)
-RQ_Y = 19.5
-BLEED_Y = 20.65
+CQ_PORT_WIDTH = 6.0     # TopMetal1 tongue from XCQ's top plate down to the bottom edge
 
 # drivers under XCQ's edge; each base is fed across the axis from the other half's port,
 # through that half's lag
@@ -351,31 +349,16 @@ def draw_followers(cell, keep_drain):
 
 
 def draw_supply(cell):
-    """vcc spine from the rail down to RQ's feed bar; RQ itself sits on the axis."""
+    """vcc spine from the rail down to RCAS and the drivers' drop."""
     vline(cell, "m3", VCC_SPINE, 14.4, RAIL_Y + RAIL_WIDTH / 2 - 0.2, SPINE_WIDTH)
     box(cell, "m4", 0, 51.8, VCC_SPINE + SPINE_WIDTH / 2, RAIL_Y + RAIL_WIDTH / 2)
     cut_array(cell, "v3", VCC_SPINE, RAIL_Y, 8, 5)
-    for metal in ("m2", "m4"):
-        box(cell, metal, 0, VCC_BAR[0], VCC_SPINE + 2.0, VCC_BAR[1])
-    stack(cell, VCC_SPINE - 0.5, sum(VCC_BAR) / 2, "m2", "m4", 6, 2)
-    box(cell, "m3", 9.6, VCC_BAR[0], 10.4, VCC_BAR[1])
-    stack(cell, 10.0, sum(VCC_BAR) / 2, "m2", "m4", 1, 2)
 
 
 def unit(cell, x, y, size=UNIT):
     """A cap_cmim centered at (x, y); returns its Metal5 plate."""
     device, trans = place(cell, "cmim", {"w": f"{size}u", "l": f"{size}u"}, x - size / 2, y - size / 2)
     return boxes(device, trans, "m5")[0]
-
-
-def draw_bleed(cell):
-    """RB in the gap between the vcc bar and the cq bar, from XCQ's bottom plate up to the cq bar."""
-    bleed, trans = place(cell, "rppd", {"w": "0.5u", "l": "7.5u"}, 17.0, BLEED_Y - 0.25, 90)
-    ground, collector = boxes(bleed, trans, "m1")
-    via(cell, ground.center().x, BLEED_Y, "m1", "m5")
-    x = collector.center().x
-    via(cell, x, BLEED_Y, "m1", "m2")
-    vline(cell, "m2", x, BLEED_Y, CQ_BAR[0] + 0.2, 0.4)
 
 
 def draw_grid(cell, hold_x):
@@ -523,7 +506,6 @@ def draw_half(cell):
     keep_drain = draw_tail(cell)
     hold_x, in_x = draw_followers(cell, keep_drain)
     draw_supply(cell)
-    draw_bleed(cell)
     draw_grid(cell, hold_x)
     draw_drivers(cell)
     draw_switches(cell)
@@ -569,19 +551,12 @@ def draw_bias(cell):
     via(cell, 0, VCAS_LANDING_Y, "m3", "tm1")
 
 
-def draw_collector_drop(cell):
-    """XCQ on the axis, RQ under it between the vcc bar and the cq bar."""
+def draw_bypass(cell):
+    """XCQ on the axis; its top plate reaches the bottom edge as the cq port."""
     place(cell, "cmim", {"w": f"{XCQ_SIZE}u", "l": f"{XCQ_SIZE}u"}, -XCQ_SIZE / 2, XCQ_Y)
 
-    drop, trans = place(cell, "rppd", {"w": "10u", "l": "1.7u"}, -5.0, RQ_Y)
-    supply, collector = sorted(boxes(drop, trans, "m1"), key=lambda b: b.bottom)
-    box(cell, "m1", supply.left, 18.3, supply.right, supply.top)
-    box(cell, "m1", collector.left, collector.bottom, collector.right, 22.35)
-    box(cell, "m2", -5.2, 21.3, 5.2, CQ_BAR[0] + 0.1)
-    for step in range(20):
-        x = supply.left + 0.3 + 0.48 * step
-        cut_array(cell, "v1", x, 18.84, 1, 2)
-        cut_array(cell, "v1", x, 21.86, 1, 2)
+    # The drop and the bleeds sit outside the core, so the strap from them lands on TopMetal1 here.
+    box(cell, "tm1", -CQ_PORT_WIDTH / 2, BUS[0], CQ_PORT_WIDTH / 2, XCQ_Y + 2.0)
 
 
 def draw_switches(cell):
@@ -711,7 +686,7 @@ def main():
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.R0, 0, 0)))
     top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, 0, 0)))
     draw_bias(top)
-    draw_collector_drop(top)
+    draw_bypass(top)
     draw_trim(top)
     draw_crossing(top)
 
@@ -722,6 +697,7 @@ def main():
         ("ckp", "m4", 0, CKP_Y), ("ckn", "m4", 0, CKN_Y),
         ("dinp", "m5", -PORT_X, BUS[0] + 0.3), ("dinn", "m5", PORT_X, BUS[0] + 0.3),
         ("vbn", "m1", 8.0, GATE_Y), ("vcc", "m4", 0, RAIL_Y), ("gnd", "m1", 0, BUS_Y),
+        ("cq", "tm1", 0, BUS[0] + 0.3),
     ):
         label(top, metal, text, x, y)
 

@@ -52,6 +52,14 @@ ronhold_core
    divider and lag, and feeds a fixed cancellation unit and the 4-bit array, whose bits are
    switched by the trim pins through on-chip inverters.
 
+ronhold_cqdrop
+   The Q1 collectors of both sides share one node, cq, which the core bypasses with 1 pF of its
+   own. Its 51 ohm drop from vcc and two 4 k bleeds sit in this small cell beside the core, so
+   cq sits 0.22 to 0.55 V under vcc and Q1 keeps its Vce under 1.4 V through the hold-to-track
+   dip. Q1 draws current only in track, so cq's level follows the current's mean. In the
+   four-way interleaved version one ronhold_cqdrop serves all four cores, whose track phases
+   never overlap and together fill half of every clock period, so cq keeps the same level there.
+
 ronhold_outbuf
    A degenerated, cascoded pair sits straight on the hold nodes, with no follower in between,
    because the slow, cold corner has no V_BE to spare. Emitter followers then drive the

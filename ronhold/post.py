@@ -56,6 +56,9 @@ CORE_GROUPS = {"q3": ("xdut.xcore.xq3p", "xdut.xcore.xq3n"),
                "q5": ("xdut.xcore.xq5p", "xdut.xcore.xq5n"),
                "q7": ("xdut.xcore.xq7p", "xdut.xcore.xq7n"),
                "qd": ("xdut.xcore.xqdp", "xdut.xcore.xqdn")}
+# efdiff's cascodes and the pair below them, which share the swing that the hold step leaves
+EFDIFF_GROUPS = {"efc": ("xdut.xef.xqcp", "xdut.xef.xqcn"),
+                 "efq": ("xdut.xef.xqdp", "xdut.xef.xqdn")}
 LOAD_PAIRS = tuple(f"xload{load}.xq{side}" for load in range(1, 5) for side in (1, 2))
 
 # one channel of the four-way interleaved version, figures over its last frames
@@ -151,15 +154,15 @@ def pick_hbts(hbts, names, deck):
 
 
 def stress_figures(plot, hbts, deck):
-    """Forward V_BC of the steering, cascode and driver HBTs in each phase, the drivers' V_CE
-    and the comparator loads' V_CE range."""
+    """Forward V_BC of the steering, cascode and driver HBTs and of efdiff's cascodes and pair
+    in each phase, the drivers' V_CE and the comparator loads' V_CE range."""
     track = core_clock(plot) > 0
     hold = core_clock(plot) < 0
     if not np.any(track) or not np.any(hold):
         raise BenchError("the core clock does not pass through both phases in the record")
 
     figures, worst = [], []
-    for group, names in CORE_GROUPS.items():
+    for group, names in (CORE_GROUPS | EFDIFF_GROUPS).items():
         devices = pick_hbts(hbts, names, deck)
         names_by_phase = []
         for phase, where in (("track", track), ("hold", hold)):

@@ -143,8 +143,15 @@ xload4 outp outn vcl 0 ronhold_cmpload
 
 SFDR_CELLS = """* cells of the sfdr case
 .subckt ronhold_top inp inn ckinp ckinn outp outn vcc gnd
+xef bufp bufn qbp qbn folp foln vcc gnd ronhold_efdiff
 xcore qbp qbn holdp holdn ckp ckn vcc gnd ronhold_core
 .ends ronhold_top
+.subckt ronhold_efdiff inp inn outp outn fp fn vcc gnd
+XQCp outn vcas cdp gnd npn13G2 Nx=4
+XQCn outp vcas cdn gnd npn13G2 Nx=4
+XQDp cdp fp sp gnd npn13G2 Nx=8
+XQDn cdn fn sn gnd npn13G2 Nx=8
+.ends ronhold_efdiff
 .subckt ronhold_core inp inn holdp holdn ckp ckn vcc gnd
 XQ1p cq inp holdp gnd npn13g2 nx=6
 XQ1n cq inn holdn gnd npn13g2 nx=6
@@ -168,6 +175,9 @@ XQ2 c2 inn e gnd npn13G2 nx=1
 STEERING_VBC = ((0.20, 0.60), (0.30, 0.50))
 DRIVER_TRACK = ((0.85, 0.55), (0.80, 0.62))
 DRIVER_HOLD = ((0.30, -1.00), (0.45, -0.80))
+# V_BC (track, hold) of efdiff's pair, p then n; its cascodes' V_BC follows from vcas and the
+# Q1 bases
+EFDIFF_PAIR_VBC = ((0.15, 0.42), (0.25, 0.35))
 # least V_CE of each comparator load pair, xload1.xq1, xload1.xq2, xload2.xq1, ...
 LOAD_VCE = (0.50, 0.45, 0.40, 0.35, 0.30, 0.19, 0.33, 0.44)
 
@@ -240,6 +250,15 @@ def write_sfdr(folder, pin_amplitude=0.15, worst_follower="p", q1_larger="n", hd
     drvn = qbp - np.where(track, vbe_tn, vbe_hn)
     vcas = np.full(len(t), 2.55)
 
+    # efdiff: the cascodes' collectors are the Q1 bases, and the pair's bases sit a level by
+    # phase over the cascodes' emitters
+    pair = [EFDIFF_PAIR_VBC[side] for side in order]
+    efdiff_vcas = 2.60 + 0.03 * np.sin(2 * np.pi * 1.3e9 * t)
+    efdiff_cdp = efdiff_vcas - 0.85
+    efdiff_cdn = efdiff_vcas - 0.86
+    folp = efdiff_cdp + np.where(track, pair[0][0], pair[0][1])
+    foln = efdiff_cdn + np.where(track, pair[1][0], pair[1][1])
+
     vectors = [("time", t), ("v(outp)", outp), ("v(outn)", outn), ("v(inp)", inp),
                ("v(inn)", inn), ("v(vcc)", supply_voltage), ("i(vvcc)", supply_current),
                ("v(xdut.holdp)", holdp), ("v(xdut.holdn)", holdn),
@@ -251,7 +270,11 @@ def write_sfdr(folder, pin_amplitude=0.15, worst_follower="p", q1_larger="n", hd
                ("v(xdut.xcore.vcas)", vcas),
                ("v(xdut.xcore.cdp)", cdp), ("v(xdut.xcore.cdn)", cdn),
                ("v(xdut.xcore.drvp)", drvp), ("v(xdut.xcore.drvn)", drvn),
-               ("v(xdut.ckp)", ckp), ("v(xdut.ckn)", ckn)]
+               ("v(xdut.ckp)", ckp), ("v(xdut.ckn)", ckn),
+               ("v(xdut.xef.vcas)", efdiff_vcas),
+               ("v(xdut.xef.cdp)", efdiff_cdp), ("v(xdut.xef.cdn)", efdiff_cdn),
+               ("v(xdut.folp)", folp), ("v(xdut.foln)", foln),
+               ("v(xdut.xef.sp)", folp - 0.85), ("v(xdut.xef.sn)", foln - 0.85)]
     loads = LOAD_VCE[::-1] if swap_stress else LOAD_VCE
     load_ripple = 0.02 * np.sin(2 * np.pi * 3.1e9 * t)
     for load in range(4):
@@ -269,7 +292,13 @@ def write_sfdr(folder, pin_amplitude=0.15, worst_follower="p", q1_larger="n", hd
     def largest(values, where):
         return float(np.max(values[record & where]))
 
-    return {"vce_p": float(np.max((supply_voltage - holdp)[record])),
+    def worse(where):
+        """The cascodes' largest V_BC in a phase, and the device that reaches it."""
+        p_side, n_side = largest(efdiff_vcas - qbn, where), largest(efdiff_vcas - qbp, where)
+        return (p_side, "xdut.xef.xqcp") if p_side > n_side else (n_side, "xdut.xef.xqcn")
+
+    return {"efc_track": worse(track), "efc_hold": worse(~track),
+            "vce_p": float(np.max((supply_voltage - holdp)[record])),
             "vce_n": float(np.max((supply_voltage - holdn)[record])),
             "q3_track": max(largest(ckp - holdp, track), largest(ckp - holdn, track)),
             "q3_hold": max(largest(ckp - holdp, ~track), largest(ckp - holdn, ~track)),
@@ -369,6 +398,49 @@ def test_sfdr_junction_figures(tmp_path, capsys, swap):
     assert result["vce_max_load_v"] == pytest.approx(expected["load_max"], abs=1e-5)
     least, largest = ("xload2.xq1", "xload4.xq2") if swap else ("xload3.xq2", "xload1.xq1")
     assert f"comparator loads: least V_CE {least}, largest {largest}" in lines
+
+
+@pytest.mark.parametrize("swap, q1_larger", [(False, "n"), (True, "p")])
+def test_sfdr_efdiff_junction_figures(tmp_path, capsys, swap, q1_larger):
+    """efdiff's cascodes and pair, the worse of p and n in each phase, in both orders."""
+    expected = write_sfdr(tmp_path, q1_larger=q1_larger, swap_stress=swap)
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code == 0, err
+    result = figures(out)
+    (track, track_name), (hold, hold_name) = expected["efc_track"], expected["efc_hold"]
+    assert result["vbc_track_max_efc_v"] == pytest.approx(track, abs=1e-5)
+    assert result["vbc_hold_max_efc_v"] == pytest.approx(hold, abs=1e-5)
+    assert hold > 0.5 and track < 0
+    assert track_name != hold_name
+    assert result["vbc_track_max_efq_v"] == pytest.approx(0.25, abs=1e-9)
+    assert result["vbc_hold_max_efq_v"] == pytest.approx(0.42, abs=1e-9)
+
+    p, n = ("n", "p") if swap else ("p", "n")
+    lines = out.splitlines()
+    assert f"largest V_BC of efc: {track_name} in track, {hold_name} in hold" in lines
+    assert f"largest V_BC of efq: xdut.xef.xqd{n} in track, xdut.xef.xqd{p} in hold" in lines
+
+
+@pytest.mark.parametrize("line, device", [("XQCn outp", "xdut.xef.xqcn"),
+                                          ("XQDp cdp fp", "xdut.xef.xqdp")])
+def test_sfdr_fails_without_an_efdiff_device(tmp_path, capsys, line, device):
+    write_sfdr(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join(text for text in cells.read_text().splitlines()
+                               if not text.startswith(line + " ")) + "\n")
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code != 0 and out == ""
+    assert "yields no HBT" in err and device in err
+
+
+@pytest.mark.parametrize("node", ["v(xdut.xef.vcas)", "v(xdut.foln)"])
+def test_sfdr_fails_without_an_efdiff_node(tmp_path, capsys, node):
+    write_sfdr(tmp_path)
+    plot = post.read_plot(tmp_path / "sfdr.raw")
+    write_raw(tmp_path / "sfdr.raw", [(name, plot[name]) for name in plot.names if name != node])
+    code, out, err = run(tmp_path, "sfdr", capsys)
+    assert code != 0 and out == ""
+    assert node[2:-1] in err
 
 
 @pytest.mark.parametrize("device", ["XQ5n", "XQDp", "XQ2"])

@@ -10,7 +10,7 @@ CORNER ?= tt
 SIM = run() { $(SIGNOFF) sim signoff/ronhold.toml "$$@" > build/sim.log 2>&1; code=$$?; cat build/sim.log; \
 	  ! grep -q "not measured" build/sim.log && test $$code -le 1; }; mkdir -p build && run
 
-.PHONY: test pytest signoff layout layout-png main sim sfdr-long trim read-delay crossed duty spectra plots clean
+.PHONY: test pytest signoff layout layout-png main sim sfdr-long trim read-delay crossed crossed-trim duty spectra plots clean
 
 # what CI runs: the measurement tests, every sign-off configuration, then the open list
 test: pytest signoff
@@ -68,6 +68,11 @@ crossed:
 	$(SIGNOFF) sim signoff/crossed/ronhold_crossed.toml track sfdr holdft droop acq sparam noise step \
 	  --corner $(CROSSED) --samples 0 --out build/crossed > build/crossed.log 2>&1; \
 	  code=$$?; cat build/crossed.log; ! grep -q "not measured" build/crossed.log && test $$code -le 1
+
+# the 16 codes at the four passive crossings, one code for each part's two temperatures and
+# its feedthrough at the read, into build/ and the Results document only, outside CI
+crossed-trim: layout
+	$(PYTHON) scripts/crossed_trim.py
 
 # the core at one interleaved channel's duty (50 ps of track in every 400 ps) at the four
 # corners, outside CI

@@ -220,6 +220,25 @@ The code is a static pin setting. The IP holds no register and no logic for it, 
 tied to gnd or vcc, or driven from a static register outside the IP. For example, the
 committed code 6 puts trim1 and trim2 at vdd and trim0 and trim3 at 0 V.
 
+Note that the cancellation sets a cap_cmim capacitance against the off Q1's base-emitter
+capacitance, whose process corners are independent. A part whose passives come out fast and
+whose HBTs come out slow under-cancels with the typical code, and reads -33.1 dB (cold) and
+-31.7 dB (hot) of feedthrough at the read instant. The procedure above still fixes the typical
+code at every corner. Where parts are trimmed once at test instead, the codes below serve both
+temperatures of each such part, from ``make crossed-trim`` and the runs beside it in the
+Results document (Trim codes at the passive crossings).
+
+============================== ============ ====================================
+Part                           Code         Feedthrough at the read, worse of
+                                            -10 C and 100 C
+============================== ============ ====================================
+Fast passives, slow HBTs       8 to 13      -34.4 dB (code 8) to -40.9 dB (code 13)
+Slow passives, fast HBTs       6 or 7       -48.7 dB (code 6), -60.7 dB (code 7)
+============================== ============ ====================================
+
+Choose such a code from the feedthrough at the read instant, not from the static holdft
+figure, whose null lies three to five codes lower.
+
 .. feedthrough table begins (written by scripts/results_table.py)
 
 Hold-mode feedthrough of a full-scale 4.84375 GHz tone at the outputs, from the holdft bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-20, verdict OPEN, with the core extracted.

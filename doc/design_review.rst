@@ -346,8 +346,90 @@ are from the sign-off run in the README's table unless another run is named.
        channel that tracks one period in four lets it recover toward vcc in the long hold, and
        Q1 reaches about 1.6 V at the next hold-to-track dip.
      - high
-     - Open. A clamp on cq referred to vcc held Q1 at 1.31 to 1.37 V at one track phase in
-       four in the schematic, but it is not drawn (the Duty attempts document and
-       ``signoff/pending``).
+     - cq's drop and bleeds left the core for ronhold_cqdrop, which the interleaved version
+       shares among its four cores (row 34).
      - The ``duty`` bench (``make duty``): the core behind efdiff tracking 50 ps in every
        400 ps at the four corners, printing ``vce_max_v``, ``q1_vce_max_v`` and cq's drop.
+
+Review of the running-clock drivers
+-----------------------------------
+
+With the array drivers on efdiff's follower outputs, the design was read once more from a
+clean-clone sign-off run. The drivers, Q1, cq, efdiff's cascodes and the held spectra were read
+from the four sfdr records with separate code, and the feedthrough at the read instant was
+fitted again over every read window, within 0.35 dB of the bench. The drivers' earlier faults
+stayed fixed, and no limit was eased. A second read of these rows, against the netlists, the
+core's layout script and the recorded runs, found five faults in their first wording, which
+the rows below carry fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - After the bleed and the undrawn clamp, cq still followed the duty. At one track phase in
+       four Q1 reached 1.48 (tt), 1.56 (slow_cold), 1.51 (slow_hot) and 1.37 V (fast_hot), so
+       the interleaved version could not meet its Vce row on this core.
+     - high
+     - At most one channel of the interleaved version tracks at any instant, and together
+       they track half of every master period, so their Q1 currents add up to the single
+       channel's 50 % waveform. cq's 51 ohm drop and both bleeds moved out of the core into
+       the leaf cell ronhold_cqdrop, one at each version's join. The single channel keeps the
+       same circuit, and each core keeps its own 1 pF bypass. DUTY_RESULT
+     - ``make duty``, four channels in turn on one ronhold_cqdrop through estimated straps, at
+       the four corners; the core's sign-off and the whole sign-off run for the single
+       channel.
+   * - 35
+     - At slow_cold_fast_passives and slow_hot_fast_passives the feedthrough at the read reads
+       -33.1 and -31.7 dB with the typical code, while the opposite crossings read -48.7 to
+       -50.4 dB. The ratio that cancels is cap_cmim against the off Q1's junction
+       capacitance, whose corners are independent, so no code fixed at tt follows the spread.
+     - medium
+     - ``make crossed-trim`` sweeps the 16 codes at the four passive crossings into build/ and
+       reads the feedthrough at the read with each part's code. The 4-bit range reaches
+       -34 dB at the read at all four (-34.4 dB at code 8 and -40.9 dB at code 13 for the
+       fast-passive part). The specification's procedure keeps the typical code, so the item
+       stays open, and the datasheet gives the per-part codes as a note.
+     - The Results document, Trim codes at the passive crossings; ``crossed_ft_read`` in
+       ``signoff/pending``.
+   * - 36
+     - efdiff's cascodes saturate in hold at the slow corners (V_BC up to +0.52 V at slow_hot,
+       above +0.4 V for 16 % of the record). The cascode and the pair share one voltage sum,
+       so moving vcas only moves the saturation between them.
+     - low
+     - Printed, and tested by a run. With vcas 0.12 V lower (cascode out of saturation, pair
+       in) or 0.11 V higher (cascode deeper in), SFDR at slow_hot rose from 52.5 to 54.5 and
+       54.3 dB, so the stored charge does not set it. vcas stays as designed, because the
+       lower setting also put the cascode at 1.404 V.
+     - ``sfdr`` prints ``vbc_track_max_efc_v``, ``vbc_hold_max_efc_v`` and the pair's
+       ``..._efq_v`` at every corner; the Results document, efdiff's cascodes in hold.
+   * - 37
+     - The open list held the model bench to 8 CPU-minutes a corner, while the same bench
+       took 5.0 CPU-minutes alone and up to 9 under a full load, which is a figure of the
+       machine, not of the IP.
+     - low
+     - Dropped from the open list. The model bench's CPU times stay in the Results document
+       as a benchmark.
+     - The Results document, Behavioural model.
+   * - 38
+     - The Results document's crossed-corner section ended with two sentences from an earlier
+       run that contradicted its own table, and the attempts documents named earlier work by
+       its bookkeeping rather than by the change made.
+     - low
+     - Only what the last run printed is kept, and each attempt names its changes.
+     - Reading the documents.
+   * - 39
+     - Had the bypass moved to the shared join too, each core's 12 mA track pulse, switched
+       within the steering pair's 12 ps edge, would close through some 220 to 440 um of strap
+       of order 0.2 nH, ringing near 11 GHz with 1 pF and leaving Q1 about 0.56 V of V_CE at
+       the end of track.
+     - medium
+     - Each core keeps its 1 pF bypass and only the DC path is shared. The duty bench carries
+       each core's strap as an estimated 1.2 ohm, 0.2 nH and 66 fF, labelled as an estimate.
+     - ``make duty``; the interleaved version's function and Vce rows at every corner, once it
+       is built.

@@ -262,3 +262,11 @@ New drivers over-cancelled at code 3
    between the bases now take the drivers to about 0.7 of the bases' amplitude, with a lag of
    about 5 degrees that puts the arrays in phase with the Q1 base, and the trim sweep lands on
    code 6.
+
+Per-part trim code from holdft missed at the read
+   At the two crossings with fast passives and slow HBTs the static holdft null is code 8, which
+   meets -34 dB at the read instant by only 0.4 dB at the hot end, while the read's own null lies
+   near code 13. At the slow-passive crossings holdft picks code 4, which reads -39 dB at the
+   read against -48.7 dB with the typical code 6. The static null and the read's null lie three
+   to five codes apart, so a per-part code is now taken from the feedthrough at the read, and the
+   datasheet's note gives those codes.

@@ -69,7 +69,7 @@ crossed:
 	  --corner $(CROSSED) --samples 0 --out build/crossed > build/crossed.log 2>&1; \
 	  code=$$?; cat build/crossed.log; ! grep -q "not measured" build/crossed.log && test $$code -le 1
 
-# the core at one interleaved channel's duty (50 ps of track in every 400 ps) at the four
+# four cores on one shared cq, each tracking 50 ps in every 400 ps in turn, at the four
 # corners, outside CI
 duty:
 	mkdir -p build

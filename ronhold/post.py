@@ -58,12 +58,12 @@ CORE_GROUPS = {"q3": ("xdut.xcore.xq3p", "xdut.xcore.xq3n"),
                "qd": ("xdut.xcore.xqdp", "xdut.xcore.xqdn")}
 LOAD_PAIRS = tuple(f"xload{load}.xq{side}" for load in range(1, 5) for side in (1, 2))
 
-# one channel of the four-way interleaved version, figures over its last frames
+# four channels of the interleaved version on one shared cq, figures over the last frames
 DUTY_FRAME = 400e-12
 DUTY_TRACK = 50e-12
 DUTY_FRAMES = 16
-DUTY_BLOCKS = ("xcore.", "xef.")
-DUTY_Q1 = ("xcore.xq1p", "xcore.xq1n")
+DUTY_CHANNELS = 4
+DUTY_OFFSET = 100e-12
 TRACK_HBT_VECTORS = ("xq3p.qnpn13g2[ic]", "xq3n.qnpn13g2[ic]")
 
 PS = 1e-12
@@ -82,11 +82,6 @@ def pin_clock(plot):
 
 def core_clock(plot):
     return plot["v(xdut.ckp)"] - plot["v(xdut.ckn)"]
-
-
-def core_clock_top(plot):
-    """The core clock of a block bench, where the core sits at the top of the deck."""
-    return plot["v(ckp)"] - plot["v(ckn)"]
 
 
 def settle_cycles():
@@ -440,43 +435,96 @@ def bench_step(folder):
     return [("overshoot_pct", measure.overshoot_pct(t, plot["v(bufp)"] - plot["v(bufn)"], t_step))]
 
 
-def bench_duty(folder):
-    """Largest V_CE of the core and efdiff, and cq's mean drop, over the last frames of a
-    core that tracks 50 ps in every 400 ps."""
-    plot = read_plot(folder / "duty.raw")
-    t = plot["time"]
-    clock = core_clock_top(plot)
-    rising = measure.crossings(t, clock, falling=False)
-    falling = measure.crossings(t, clock, falling=True)
+def duty_clock(plot, channel):
+    return plot[f"v(xch{channel}.ckp)"] - plot[f"v(xch{channel}.ckn)"]
+
+
+def duty_frames(plot):
+    """Channel 0's last DUTY_FRAMES frames, from one hold-to-track crossing to the next."""
+    rising = measure.crossings(plot["time"], duty_clock(plot, 0), falling=False)
     if len(rising) < DUTY_FRAMES + 1:
-        raise BenchError(f"duty: {len(rising)} hold-to-track crossings in the record, "
-                         f"{DUTY_FRAMES + 1} needed")
+        raise BenchError(f"duty: {len(rising)} hold-to-track crossings of channel 0 in the "
+                         f"record, {DUTY_FRAMES + 1} needed")
     rising = rising[-(DUTY_FRAMES + 1):]
     if np.max(np.abs(np.diff(rising) - DUTY_FRAME)) > 0.02 * DUTY_FRAME:
-        raise BenchError(f"duty: the frames are not {DUTY_FRAME / PS:.0f} ps apart")
+        raise BenchError(f"duty: channel 0's frames are not {DUTY_FRAME / PS:.0f} ps apart")
+    return rising
+
+
+def duty_track(plot, channel, frames):
+    """Channel's mean track time over the frames, after checking that it tracks once in each
+    frame, DUTY_OFFSET after the channel before it."""
+    t = plot["time"]
+    clock = duty_clock(plot, channel)
+    rising = measure.crossings(t, clock, falling=False)
+    falling = measure.crossings(t, clock, falling=True)
+    margin = DUTY_OFFSET / 2
+    rising = rising[(rising >= frames[0] - margin) & (rising < frames[-1] - margin)]
+    if len(rising) != DUTY_FRAMES:
+        raise BenchError(f"duty: channel {channel} crosses into track {len(rising)} times in "
+                         f"the record, {DUTY_FRAMES} expected")
+
+    # Each channel must follow the one before it, so a swapped pair fails as well.
+    offset = rising - frames[:-1]
+    expected = channel * DUTY_OFFSET
+    if np.max(np.abs(offset - expected)) > 0.02 * DUTY_FRAME:
+        raise BenchError(f"duty: channel {channel} tracks {np.mean(offset) / PS:.1f} ps after "
+                         f"channel 0, not {expected / PS:.0f}")
+
     tracks = []
-    for begin, end in zip(rising[:-1], rising[1:]):
-        inside = falling[(falling > begin) & (falling < end)]
+    for begin in rising:
+        inside = falling[(falling > begin) & (falling < begin + DUTY_FRAME)]
         if len(inside) != 1:
-            raise BenchError(f"duty: {len(inside)} track-to-hold crossings in the frame at "
-                             f"{begin:.6g} s, exactly one expected")
+            raise BenchError(f"duty: channel {channel} has {len(inside)} track-to-hold crossings "
+                             f"in the frame at {begin:.6g} s, exactly one expected")
         tracks.append(inside[0] - begin)
     track = float(np.mean(tracks))
     if abs(track - DUTY_TRACK) > 0.2 * DUTY_TRACK:
-        raise BenchError(f"duty: the core tracks for {track / PS:.1f} ps, not {DUTY_TRACK / PS:.0f}")
+        raise BenchError(f"duty: channel {channel} tracks for {track / PS:.1f} ps, "
+                         f"not {DUTY_TRACK / PS:.0f}")
+    return track
+
+
+def bench_duty(folder):
+    """Largest V_CE of the four cores and efdiffs, and the shared cq's level, over the last
+    frames of four channels that track 50 ps in every 400 ps, one after another."""
+    plot = read_plot(folder / "duty.raw")
+    t = plot["time"]
+    frames = duty_frames(plot)
+    tracks = [duty_track(plot, channel, frames) for channel in range(DUTY_CHANNELS)]
 
     hbts = find_hbts(folder / "run.sp")
-    followers = pick_hbts(hbts, DUTY_Q1, "run.sp")
-    devices = [hbt for hbt in hbts if hbt.name.startswith(DUTY_BLOCKS)]
-    start, stop = rising[0], rising[-1]
+    start, stop = frames[0], frames[-1]
     record = plot.window(start, stop)
+    vcc = plot["v(vcc)"]
+    devices, followers = [], []
+    q1_figures, drops, ripples = [], [], []
+    for channel in range(DUTY_CHANNELS):
+        core = f"xch{channel}.xcore."
+        pair = pick_hbts(hbts, (core + "xq1p", core + "xq1n"), "run.sp")
+        blocks = [hbt for hbt in hbts if hbt.name.startswith((core, f"xch{channel}.xef."))]
+        devices += blocks
+        followers += pair
+        q1, _ = measure.max_vce(record, pair)
+        q1_figures.append((f"q1_vce_max_ch{channel}_v", q1))
+
+        cq = plot[f"v(cq{channel})"]
+        drops.append(measure.mean_level_mv(t, vcc - cq, start, stop) / 1e3)
+        kept = (t >= start) & (t <= stop)
+        ripples.append(float(np.ptp(cq[kept])))
+
     vce, worst = measure.max_vce(record, devices)
     q1, q1_worst = measure.max_vce(record, followers)
-    drop = measure.mean_level_mv(t, plot["v(vcc)"] - plot["v(xcore.cq)"], start, stop) / 1e3
-    return [("vce_max_v", vce), f"worst HBT: {worst}",
-            ("q1_vce_max_v", q1), f"worst Q1: {q1_worst}",
-            ("cq_drop_v", drop), ("track_ps", track / PS), ("frames", DUTY_FRAMES),
-            ("devices", len(devices))]
+    join = measure.mean_level_mv(t, vcc - plot["v(cq)"], start, stop) / 1e3
+    deepest, roughest = int(np.argmax(drops)), int(np.argmax(ripples))
+    return ([("vce_max_v", vce), f"worst HBT: {worst}",
+             ("q1_vce_max_v", q1), f"worst Q1: {q1_worst}"]
+            + q1_figures
+            + [("cq_drop_v", join),
+               ("cq_local_drop_max_v", drops[deepest]), f"largest local cq drop: channel {deepest}",
+               ("cq_ripple_max_v", ripples[roughest]), f"largest local cq ripple: channel {roughest}",
+               ("track_ps", float(np.mean(tracks)) / PS), ("frames", DUTY_FRAMES),
+               ("devices", len(devices))])
 
 
 BENCHES = {

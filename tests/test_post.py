@@ -869,14 +869,19 @@ def test_step_overshoot_either_sign(tmp_path, capsys, gain):
 
 # duty
 
-DUTY_DECK = """* duty run folder case, shaped like the core bench's run.sp
+DUTY_DECK = """* duty run folder case, shaped like the duty bench's run.sp
 .include cells.spice
+.subckt duty_channel bufp bufn cq vcc gnd
+xef bufp bufn qbp qbn vcc gnd ronhold_efdiff
+xcore qbp qbn holdp holdn cq vcc gnd ronhold_core
+xout holdp holdn outp outn vcc gnd ronhold_outbuf
+.ends duty_channel
 Vvcc vcc 0 3.3
-xef bufp bufn qbp qbn vcc 0 ronhold_efdiff
-Vqp qbp qcp 0
-Vqn qbn qcn 0
-xcore qcp qcn holdp holdn ckp ckn vcc 0 ronhold_core
-xout holdp holdn outp outn vcc 0 ronhold_outbuf
+xch0 bufp0 bufn0 cq0 vcc 0 duty_channel
+xch1 bufp1 bufn1 cq1 vcc 0 duty_channel
+xch2 bufp2 bufn2 cq2 vcc 0 duty_channel
+xch3 bufp3 bufn3 cq3 vcc 0 duty_channel
+xcq cq vcc 0 ronhold_cqdrop
 .end
 """
 
@@ -885,70 +890,100 @@ DUTY_CELLS = """* cells of the duty case
 XQFp cf inp fp gnd npn13G2 nx=4
 XQCn outp vcas cdn gnd npn13G2 nx=4
 .ends ronhold_efdiff
-.subckt ronhold_core inp inn holdp holdn ckp ckn vcc gnd
+.subckt ronhold_core inp inn holdp holdn cq vcc gnd
 XQ1p cq inp holdp gnd npn13g2 nx=6
 XQ1n cq inn holdn gnd npn13g2 nx=6
 .ends ronhold_core
 .subckt ronhold_outbuf inp inn outp outn vcc gnd
 XQFp vcc inp outp gnd npn13G2 nx=4
 .ends ronhold_outbuf
+.subckt ronhold_cqdrop cq vcc gnd
+RQ vcc cq 51
+.ends ronhold_cqdrop
 """
 
+DUTY_HOLD_DROPS = (0.08, 0.07, 0.06, 0.09)
 
-def write_duty(folder, follower_vce=1.55, worst_q1="n", track=50e-12, frames=20):
-    """Frames of 400 ps with track_ps of track, the first three before cq has dropped. cq sits
-    0.05 V under vcc in hold and 0.35 V in track; the efdiff follower sees follower_vce."""
+
+def write_duty(folder, follower_vce=1.55, follower_channel=1, worst_side="n",
+               drops=DUTY_HOLD_DROPS, offsets=(0, 100e-12, 200e-12, 300e-12), track=50e-12,
+               frames=20):
+    """Four channels in frames of 400 ps, channel k tracking from offsets[k], the first three
+    frames before cq has dropped. Each local cq sits drops[k] under vcc in hold and 0.35 V in its
+    own track, the join 0.2 V under vcc; one efdiff follower sees follower_vce and every outbuf
+    follower 2.3 V. Returns each channel's largest Q1 V_CE over the last 16 frames."""
     (folder / "run.sp").write_text(DUTY_DECK)
     (folder / "cells.spice").write_text(DUTY_CELLS)
-    t = jittered_grid(frames * 400e-12 + 30e-12, 0.5e-12, seed=8)
-    phase = np.mod(t - 15e-12, 400e-12)
-    in_track = phase < track
-    edges = [0, 10e-12, track - 10e-12, track + 10e-12, 390e-12, 400e-12]
-    clock_wave = np.interp(phase, edges, [0, 0.2, 0.2, -0.2, -0.2, 0])
-    ckp, ckn = split(clock_wave, 2.5)
+    t = jittered_grid(frames * 400e-12 + 130e-12, 0.5e-12, seed=8)
     vcc = np.full(len(t), 3.3)
-    drop = np.where(in_track, 0.35, 0.05)
-    cq = vcc - np.where(t < 3 * 400e-12, 0.0, drop)
     swing = 0.1 * np.sin(2 * np.pi * 4.84375e9 * t)
-    low, high = (1.90, 1.95) if worst_q1 == "n" else (1.95, 1.90)
-    holdp, holdn = high + swing, low - swing
-    vectors = [("time", t), ("v(ckp)", ckp), ("v(ckn)", ckn), ("v(vcc)", vcc),
-               ("v(xcore.cq)", cq), ("v(holdp)", holdp), ("v(holdn)", holdn),
-               ("v(xef.cf)", np.full(len(t), 3.0)), ("v(xef.fp)", np.full(len(t), 3.0 - follower_vce)),
-               ("v(qbp)", np.full(len(t), 2.6)), ("v(xef.cdn)", np.full(len(t), 1.6)),
-               ("v(outp)", np.full(len(t), 1.0))]
-    write_raw(folder / "duty.raw", vectors)
-
+    low, high = (1.90, 1.95) if worst_side == "n" else (1.95, 1.90)
+    join = 3.3 - 0.2 + 0.01 * np.sin(2 * np.pi * 10e9 * t)
+    vectors = [("time", t), ("v(vcc)", vcc), ("v(cq)", join)]
     last = (t >= 15e-12 + (frames - 16) * 400e-12) & (t <= 15e-12 + frames * 400e-12)
-    hold_node = holdn if worst_q1 == "n" else holdp
-    return float(np.max((cq - hold_node)[last]))
+    q1 = []
+    for channel, (drop, offset) in enumerate(zip(drops, offsets)):
+        phase = np.mod(t - 15e-12 - offset, 400e-12)
+        edges = [0, 10e-12, track - 10e-12, track + 10e-12, 390e-12, 400e-12]
+        ckp, ckn = split(np.interp(phase, edges, [0, 0.2, 0.2, -0.2, -0.2, 0]), 2.5)
+        cq = vcc - np.where(t < 3 * 400e-12, 0.0, np.where(phase < track, 0.35, drop))
+        holdp, holdn = high + swing, low - swing
+        follower = follower_vce if channel == follower_channel else 1.0
+        prefix = f"xch{channel}"
+        vectors += [(f"v({prefix}.ckp)", ckp), (f"v({prefix}.ckn)", ckn), (f"v(cq{channel})", cq),
+                    (f"v({prefix}.holdp)", holdp), (f"v({prefix}.holdn)", holdn),
+                    (f"v({prefix}.xef.cf)", np.full(len(t), 3.0)),
+                    (f"v({prefix}.xef.fp)", np.full(len(t), 3.0 - follower)),
+                    (f"v({prefix}.qbp)", np.full(len(t), 2.6)),
+                    (f"v({prefix}.xef.cdn)", np.full(len(t), 1.6)),
+                    (f"v({prefix}.outp)", np.full(len(t), 1.0))]
+        hold_node = holdn if worst_side == "n" else holdp
+        q1.append(float(np.max((cq - hold_node)[last])))
+    write_raw(folder / "duty.raw", vectors)
+    return q1
 
 
-@pytest.mark.parametrize("follower_vce, worst_q1", [(1.55, "n"), (1.20, "p")])
-def test_duty_figures(tmp_path, capsys, follower_vce, worst_q1):
-    q1 = write_duty(tmp_path, follower_vce, worst_q1)
+@pytest.mark.parametrize("follower_vce, follower_channel, worst_side, drops",
+                         [(1.55, 1, "n", DUTY_HOLD_DROPS), (1.20, 3, "p", DUTY_HOLD_DROPS),
+                          (1.20, 0, "n", DUTY_HOLD_DROPS[::-1])])
+def test_duty_figures(tmp_path, capsys, follower_vce, follower_channel, worst_side, drops):
+    q1 = write_duty(tmp_path, follower_vce, follower_channel, worst_side, drops)
     code, out, err = run(tmp_path, "duty", capsys)
     assert code == 0, err
     result = figures(out)
-    assert q1 == pytest.approx(3.3 - 0.05 - 1.8, abs=2e-3)
-    assert result["q1_vce_max_v"] == pytest.approx(q1, abs=1e-5)
-    assert f"worst Q1: xcore.xq1{worst_q1}" in out.splitlines()
-    if follower_vce > q1:
+    lines = out.splitlines()
+
+    # the least hold drop gives the largest Q1 V_CE and the largest ripple
+    worst = int(np.argmin(drops))
+    deepest = int(np.argmax(drops))
+    for channel, drop in enumerate(drops):
+        assert q1[channel] == pytest.approx(3.3 - drop - 1.8, abs=2e-3)
+        assert result[f"q1_vce_max_ch{channel}_v"] == pytest.approx(q1[channel], abs=1e-5)
+    assert result["q1_vce_max_v"] == pytest.approx(q1[worst], abs=1e-5)
+    assert f"worst Q1: xch{worst}.xcore.xq1{worst_side}" in lines
+    if follower_vce > max(q1):
         assert result["vce_max_v"] == pytest.approx(follower_vce, abs=1e-5)
-        assert "worst HBT: xef.xqfp" in out.splitlines()
+        assert f"worst HBT: xch{follower_channel}.xef.xqfp" in lines
     else:
-        assert result["vce_max_v"] == pytest.approx(q1, abs=1e-5)
-        assert f"worst HBT: xcore.xq1{worst_q1}" in out.splitlines()
-    assert result["cq_drop_v"] == pytest.approx(0.05 + 0.3 * 50 / 400, abs=1e-3)
+        assert result["vce_max_v"] == pytest.approx(q1[worst], abs=1e-5)
+        assert f"worst HBT: xch{worst}.xcore.xq1{worst_side}" in lines
+
+    assert result["cq_drop_v"] == pytest.approx(0.2, abs=1e-3)
+    local = drops[deepest] + (0.35 - drops[deepest]) * 50 / 400
+    assert result["cq_local_drop_max_v"] == pytest.approx(local, abs=1e-3)
+    assert f"largest local cq drop: channel {deepest}" in lines
+    assert result["cq_ripple_max_v"] == pytest.approx(0.35 - drops[worst], abs=1e-6)
+    assert f"largest local cq ripple: channel {worst}" in lines
     assert result["track_ps"] == pytest.approx(50.0, abs=0.1)
-    assert result["devices"] == 4
+    assert result["frames"] == 16
+    assert result["devices"] == 16
 
 
 def test_duty_fails_at_half_duty(tmp_path, capsys):
     write_duty(tmp_path, track=200e-12)
     code, out, err = run(tmp_path, "duty", capsys)
     assert code != 0 and out == ""
-    assert "tracks for 200.0 ps" in err
+    assert "channel 0 tracks for 200.0 ps" in err
 
 
 def test_duty_fails_on_a_short_record(tmp_path, capsys):
@@ -958,23 +993,43 @@ def test_duty_fails_on_a_short_record(tmp_path, capsys):
     assert "17 needed" in err
 
 
+@pytest.mark.parametrize("offsets, message", [
+    ((0, 200e-12, 100e-12, 300e-12), "channel 1 tracks 200.0 ps after channel 0, not 100"),
+    ((0, 100e-12, 200e-12, 250e-12), "channel 3 tracks 250.0 ps after channel 0, not 300"),
+    ((0, 100e-12, 200e-12, 0), "channel 3 tracks 0.0 ps after channel 0, not 300")])
+def test_duty_fails_on_a_wrong_phase_order(tmp_path, capsys, offsets, message):
+    write_duty(tmp_path, offsets=offsets)
+    code, out, err = run(tmp_path, "duty", capsys)
+    assert code != 0 and out == ""
+    assert message in err
+
+
+def test_duty_fails_without_a_channel(tmp_path, capsys):
+    write_duty(tmp_path)
+    deck = tmp_path / "run.sp"
+    deck.write_text(deck.read_text().replace("xch2 bufp2 bufn2 cq2 vcc 0 duty_channel\n", ""))
+    code, out, err = run(tmp_path, "duty", capsys)
+    assert code != 0 and out == ""
+    assert "no HBT xch2.xcore.xq1p" in err
+
+
 def test_duty_fails_without_a_follower(tmp_path, capsys):
     write_duty(tmp_path)
     cells = tmp_path / "cells.spice"
     cells.write_text(cells.read_text().replace("XQ1n cq inn holdn gnd npn13g2 nx=6\n", ""))
     code, out, err = run(tmp_path, "duty", capsys)
     assert code != 0 and out == ""
-    assert "no HBT xcore.xq1n" in err
+    assert "no HBT xch0.xcore.xq1n" in err
 
 
-def test_duty_fails_without_cq(tmp_path, capsys):
+@pytest.mark.parametrize("vector", ["v(cq)", "v(cq3)", "v(xch2.ckp)"])
+def test_duty_fails_without_a_vector(tmp_path, capsys, vector):
     write_duty(tmp_path)
     plot = post.read_plot(tmp_path / "duty.raw")
-    write_raw(tmp_path / "duty.raw",
-              [(name, plot[name]) for name in plot.names if name != "v(xcore.cq)"])
+    write_raw(tmp_path / "duty.raw", [(name, plot[name]) for name in plot.names if name != vector])
     code, out, err = run(tmp_path, "duty", capsys)
     assert code != 0 and out == ""
-    assert "xcore.cq" in err
+    assert vector[2:-1] in err
 
 
 # every bench

@@ -95,8 +95,9 @@ which every bench then uses at every corner; the sweep's table is in the Results
 read delay that every bench uses. `make layout` draws the core into `build/gds/`, and
 `make layout-png` redraws its picture. `make crossed` runs every bench but function once at the
 crossings beyond the locked corners (fast and cold, slow at high supply, passives against
-transistors), outside CI. `make duty` runs the core behind efdiff at one interleaved channel's
-duty (50 ps of track in every 400 ps) at the four corners, also outside CI.
+transistors), outside CI. `make duty` runs four channels of the interleaved version, each
+tracking 50 ps in every 400 ps in turn, with their cores on one shared cq, at the four corners,
+also outside CI.
 
 The behavioural model (`model/ronhold.sv`, real-number SystemVerilog for Icarus Verilog) takes its
 parameters from block simulations at each corner. Its bench, `model`, is part of the sign-off

@@ -74,7 +74,7 @@ crossed:
 crossed-trim: layout
 	$(PYTHON) scripts/crossed_trim.py
 
-# the core at one interleaved channel's duty (50 ps of track in every 400 ps) at the four
+# four cores on one shared cq, each tracking 50 ps in every 400 ps in turn, at the four
 # corners, outside CI
 duty:
 	mkdir -p build

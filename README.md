@@ -98,8 +98,8 @@ crossings beyond the locked corners (fast and cold, slow at high supply, passive
 transistors), outside CI. `make crossed-trim` sweeps the 16 codes with holdft at the four
 passive crossings into build/, picks one code for each part's two temperatures, reads the
 feedthrough at the read instant there with sfdr, and writes its table into the Results document
-(benches/trim_code.inc keeps the typical corner's code). `make duty` runs the core behind
-efdiff at one interleaved channel's duty (50 ps of track in every 400 ps) at the four corners,
+(benches/trim_code.inc keeps the typical corner's code). `make duty` runs four channels of the interleaved version, each
+tracking 50 ps in every 400 ps in turn, with their cores on one shared cq, at the four corners,
 also outside CI.
 
 The behavioural model (`model/ronhold.sv`, real-number SystemVerilog for Icarus Verilog) takes its

@@ -380,7 +380,8 @@ the rows below carry fixed.
        they track half of every master period, so their Q1 currents add up to the single
        channel's 50 % waveform. cq's 51 ohm drop and both bleeds moved out of the core into
        the leaf cell ronhold_cqdrop, one at each version's join. The single channel keeps the
-       same circuit, and each core keeps its own 1 pF bypass. DUTY_RESULT
+       same circuit, and each core keeps its own 1 pF bypass. At one track phase in four
+       Q1 now peaks at 1.283 (tt), 1.320 (slow_cold), 1.265 (slow_hot) and 1.234 V (fast_hot).
      - ``make duty``, four channels in turn on one ronhold_cqdrop through estimated straps, at
        the four corners; the core's sign-off and the whole sign-off run for the single
        channel.

@@ -7,7 +7,7 @@ planned four-way interleaved version tracks for 50 ps in every 400 ps, so cq rec
 vcc in the long hold, and at the next hold-to-track dip (the track HBT pulls the hold node down
 12 to 15 ps after the crossing, before the base has risen) Q1 sees a larger Vce than in the
 single channel's 50 % clock. The duty bench (``make duty``, the core behind efdiff at that
-duty) prints ``q1_vce_max_v``, and the design budget holds every HBT at 1.4 V or less. In the
+duty in attempts 1 and 2, and four channels in turn in attempt 3) prints ``q1_vce_max_v``, and the design budget holds every HBT at 1.4 V or less. In the
 50 % clock Q1 must also keep at least 0.4 V of V_CE.
 
 Attempt 1: the bleed on cq
@@ -54,8 +54,34 @@ drawing has no free area for them, and it was not drawn, extracted or run throug
 sign-off. A larger cq capacitor, which would cut the ripple and so the clamp's current in the
 50 % clock, was not simulated.
 
-Best figure
------------
+Attempt 3: one drop shared by the four cores
+--------------------------------------------
 
-Attempt 1, the design as it stands: Q1 at 1.556 V at slow_cold at one track phase in four. The
-item stays in ``signoff/pending``.
+At most one channel of the interleaved version tracks at any instant, and together they track
+half of every 100 ps, so the four cores' Q1 currents add up to the single channel's 50 %
+waveform. The 51 ohm drop and both bleeds left the core for a leaf cell, ronhold_cqdrop, which
+the single channel places beside its core and the interleaved version places once at a join
+for all four. Each core keeps its own 1 pF as the local bypass, because its 12 mA track pulse
+would otherwise close through the strap between the cores. The single channel's circuit is
+unchanged: its whole chain at tt read the same SFDR, feedthrough, power and Vce within 0.004 dB
+and 0.3 mV after the core was redrawn. The duty bench now runs four channels in turn on one
+ronhold_cqdrop, each core through an estimated strap of 1.2 ohm, 0.2 nH and 66 fF.
+``signoff sim signoff/duty/ronhold_duty.toml duty --corner tt,slow_cold,slow_hot,fast_hot
+--samples 0 -j 4``, started on 2026-12-21 with the cores drawn and extracted, gave:
+
+========= ============= ==========
+Corner    q1_vce_max_v  cq_drop_v
+========= ============= ==========
+tt        1.283         0.385
+slow_cold 1.320         0.389
+slow_hot  1.265         0.403
+fast_hot  1.234         0.377
+========= ============= ==========
+
+It adds no current and no device to the drawn core, which lost three resistors.
+
+Result
+------
+
+Attempt 3 holds Q1 at 1.320 V or less at every corner, inside the 1.4 V design budget, and it
+is in the design. The item has left ``signoff/pending``.

@@ -9,7 +9,9 @@ cap_cmim array on each side, driven with the opposite side's signal, which is ta
 followers ahead of the hold step so that the cancellation holds at the read instant of a running
 clock. Its main figure is SFDR near Nyquist. The core (followers, steering pairs, hold capacitors, drivers and arrays)
 is drawn from the kit's PCells as two mirror-symmetric halves, and every testbench simulates
-it extracted.
+it extracted. The drop and bleeds of the Q1 collectors' shared node sit beside the core in a
+small schematic cell, ronhold_cqdrop, so that the four cores of the planned interleaved version
+can share one (`make duty`).
 
 ```
  inp,inn ──► inbuf ──► efdiff ──► core ─────────────────► outbuf ──► 4 × comparator pair

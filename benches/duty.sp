@@ -5,11 +5,12 @@
 * of model_core.sp (its model bench sets them from a track-mode run at each corner)
 .param buf_cm=2.73
 .param buf_amp=0.228
-* The figures wait 24 frames (9.6 ns, about two of the HBTs' thermal time constants), which keeps
-* a corner with the extracted core near an hour: with 40 they took 51 (tt) to 86 minutes
-* (fast_hot). In a 97-frame run at tt with the schematic core the join's mean after 24 frames was
-* within 0.2 mV of its value after 40, and Q1's peak V_CE over 16 frames 0.6 mV above it, still
-* falling by about 0.2 mV every 8 frames.
+* The figures wait 24 frames (9.6 ns, about two of the HBTs' thermal time constants). With the
+* extracted core a corner then takes 43 (tt) to 64 CPU-minutes (fast_hot), where 40 frames took
+* 51 to 86 minutes. In a 97-frame run at tt with the schematic core the join's mean after 24
+* frames was within 0.2 mV of its value after 40, and Q1's peak V_CE over 16 frames 0.6 mV above
+* it, still falling by about 0.2 mV every 8 frames. The extracted runs moved by 0.6 mV at every
+* corner.
 .param settle_frames=24
 * 16 frames hold 31 periods of the tone, so each channel samples 16 phases of it and the four
 * together 64. A 1 ns trial at tt took 31 s with the schematic core.

@@ -515,11 +515,14 @@ def bench_duty(folder):
 
     vce, worst = measure.max_vce(record, devices)
     q1, q1_worst = measure.max_vce(record, followers)
+    # The local bypasses ring through the straps, which takes cq down as well as up.
+    q1_least, q1_least_name = measure.device_extreme(record, followers, "vce", largest=False)
     join = measure.mean_level_mv(t, vcc - plot["v(cq)"], start, stop) / 1e3
     deepest, roughest = int(np.argmax(drops)), int(np.argmax(ripples))
     return ([("vce_max_v", vce), f"worst HBT: {worst}",
              ("q1_vce_max_v", q1), f"worst Q1: {q1_worst}"]
             + q1_figures
+            + [("q1_vce_min_v", q1_least), f"least Q1: {q1_least_name}"]
             + [("cq_drop_v", join),
                ("cq_local_drop_max_v", drops[deepest]), f"largest local cq drop: channel {deepest}",
                ("cq_ripple_max_v", ripples[roughest]), f"largest local cq ripple: channel {roughest}",

@@ -903,15 +903,17 @@ RQ vcc cq 51
 """
 
 DUTY_HOLD_DROPS = (0.08, 0.07, 0.06, 0.09)
+DUTY_LIFTS = (0.0, 0.02, 0.01, 0.03)
 
 
 def write_duty(folder, follower_vce=1.55, follower_channel=1, worst_side="n",
-               drops=DUTY_HOLD_DROPS, offsets=(0, 100e-12, 200e-12, 300e-12), track=50e-12,
-               frames=20):
+               drops=DUTY_HOLD_DROPS, lifts=DUTY_LIFTS, offsets=(0, 100e-12, 200e-12, 300e-12),
+               track=50e-12, frames=20):
     """Four channels in frames of 400 ps, channel k tracking from offsets[k], the first three
     frames before cq has dropped. Each local cq sits drops[k] under vcc in hold and 0.35 V in its
-    own track, the join 0.2 V under vcc; one efdiff follower sees follower_vce and every outbuf
-    follower 2.3 V. Returns each channel's largest Q1 V_CE over the last 16 frames."""
+    own track, the join 0.2 V under vcc; the higher hold node of channel k is lifted by lifts[k],
+    one efdiff follower sees follower_vce and every outbuf follower 2.3 V. Returns each channel's
+    largest and least Q1 V_CE over the last 16 frames."""
     (folder / "run.sp").write_text(DUTY_DECK)
     (folder / "cells.spice").write_text(DUTY_CELLS)
     t = jittered_grid(frames * 400e-12 + 130e-12, 0.5e-12, seed=8)
@@ -921,13 +923,17 @@ def write_duty(folder, follower_vce=1.55, follower_channel=1, worst_side="n",
     join = 3.3 - 0.2 + 0.01 * np.sin(2 * np.pi * 10e9 * t)
     vectors = [("time", t), ("v(vcc)", vcc), ("v(cq)", join)]
     last = (t >= 15e-12 + (frames - 16) * 400e-12) & (t <= 15e-12 + frames * 400e-12)
-    q1 = []
-    for channel, (drop, offset) in enumerate(zip(drops, offsets)):
+    q1, q1_least = [], []
+    for channel, (drop, lift, offset) in enumerate(zip(drops, lifts, offsets)):
         phase = np.mod(t - 15e-12 - offset, 400e-12)
         edges = [0, 10e-12, track - 10e-12, track + 10e-12, 390e-12, 400e-12]
         ckp, ckn = split(np.interp(phase, edges, [0, 0.2, 0.2, -0.2, -0.2, 0]), 2.5)
         cq = vcc - np.where(t < 3 * 400e-12, 0.0, np.where(phase < track, 0.35, drop))
         holdp, holdn = high + swing, low - swing
+        if worst_side == "n":
+            holdp = holdp + lift
+        else:
+            holdn = holdn + lift
         follower = follower_vce if channel == follower_channel else 1.0
         prefix = f"xch{channel}"
         vectors += [(f"v({prefix}.ckp)", ckp), (f"v({prefix}.ckn)", ckn), (f"v(cq{channel})", cq),
@@ -937,17 +943,19 @@ def write_duty(folder, follower_vce=1.55, follower_channel=1, worst_side="n",
                     (f"v({prefix}.qbp)", np.full(len(t), 2.6)),
                     (f"v({prefix}.xef.cdn)", np.full(len(t), 1.6)),
                     (f"v({prefix}.outp)", np.full(len(t), 1.0))]
-        hold_node = holdn if worst_side == "n" else holdp
+        hold_node, other = (holdn, holdp) if worst_side == "n" else (holdp, holdn)
         q1.append(float(np.max((cq - hold_node)[last])))
+        q1_least.append(float(np.min((cq - other)[last])))
     write_raw(folder / "duty.raw", vectors)
-    return q1
+    return q1, q1_least
 
 
-@pytest.mark.parametrize("follower_vce, follower_channel, worst_side, drops",
-                         [(1.55, 1, "n", DUTY_HOLD_DROPS), (1.20, 3, "p", DUTY_HOLD_DROPS),
-                          (1.20, 0, "n", DUTY_HOLD_DROPS[::-1])])
-def test_duty_figures(tmp_path, capsys, follower_vce, follower_channel, worst_side, drops):
-    q1 = write_duty(tmp_path, follower_vce, follower_channel, worst_side, drops)
+@pytest.mark.parametrize("follower_vce, follower_channel, worst_side, drops, lifts",
+                         [(1.55, 1, "n", DUTY_HOLD_DROPS, DUTY_LIFTS),
+                          (1.20, 3, "p", DUTY_HOLD_DROPS, DUTY_LIFTS[::-1]),
+                          (1.20, 0, "n", DUTY_HOLD_DROPS[::-1], DUTY_LIFTS[::-1])])
+def test_duty_figures(tmp_path, capsys, follower_vce, follower_channel, worst_side, drops, lifts):
+    q1, q1_least = write_duty(tmp_path, follower_vce, follower_channel, worst_side, drops, lifts)
     code, out, err = run(tmp_path, "duty", capsys)
     assert code == 0, err
     result = figures(out)
@@ -967,6 +975,13 @@ def test_duty_figures(tmp_path, capsys, follower_vce, follower_channel, worst_si
     else:
         assert result["vce_max_v"] == pytest.approx(q1[worst], abs=1e-5)
         assert f"worst HBT: xch{worst}.xcore.xq1{worst_side}" in lines
+
+    # the highest hold node in track gives the least Q1 V_CE
+    least = int(np.argmax(lifts))
+    other_side = "p" if worst_side == "n" else "n"
+    assert q1_least[least] == pytest.approx(3.3 - 0.35 - 2.05 - lifts[least], abs=2e-3)
+    assert result["q1_vce_min_v"] == pytest.approx(min(q1_least), abs=1e-5)
+    assert f"least Q1: xch{least}.xcore.xq1{other_side}" in lines
 
     assert result["cq_drop_v"] == pytest.approx(0.2, abs=1e-3)
     local = drops[deepest] + (0.35 - drops[deepest]) * 50 / 400

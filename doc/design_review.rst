@@ -434,3 +434,34 @@ the rows below carry fixed.
        each core's strap as an estimated 1.2 ohm, 0.2 nH and 66 fF, labelled as an estimate.
      - ``make duty``; the interleaved version's function and Vce rows at every corner, once it
        is built.
+
+Two more cases came from the four-channel duty bench itself, and both belong to the interleaved
+version, which is not built yet:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The straps between the cores' local bypasses are lightly damped (about 14 ohm against
+       1.2 ohm). At the estimated 0.2 nH Q1 keeps 0.49 V of V_CE at fast_hot, but at 0.4 nH
+       the local cq rings by 0.83 V and Q1 keeps only 0.29 V.
+     - medium
+     - Open for the interleaved top: check the drawn straps' inductance, or damp each strap
+       with a series resistance near 14 ohm (about 20 mV of DC drop), or fall back to the
+       drawn clamp.
+     - ``make duty`` prints ``q1_vce_min_v`` and the local ripple; ``ti4_cq_strap`` in
+       ``signoff/pending``.
+   * - 41
+     - With every channel holding, as at the duty bench's operating point, no core draws Q1
+       current, cq rises to 0.086 V under vcc and Q1 sees 1.69 V at tt, over the
+       specification's 1.5 V.
+     - medium
+     - Open for the interleaved version: the divider's reset state and the start-up must not
+       leave all four channels holding for long.
+     - The interleaved start-up bench, once built; ``ti4_idle_vce`` in ``signoff/pending``.

@@ -270,3 +270,10 @@ Per-part trim code from holdft missed at the read
    read against -48.7 dB with the typical code 6. The static null and the read's null lie three
    to five codes apart, so a per-part code is now taken from the feedthrough at the read, and the
    datasheet's note gives those codes.
+
+Four-channel duty bench over its hour
+   The four-channel duty bench with 40 frames of settling took 51 (tt) to 86 minutes (fast_hot)
+   a corner with the cores extracted. Its length had been planned from a 31 s schematic trial of
+   1 ns and the three to four times slowdown seen before, but the extracted cores ran five to
+   eight times slower. A 97-frame run showed Q1's peak within 0.6 mV after 24 frames, so the
+   settling was cut to 24 and the corners took 43 to 64 CPU-minutes.

@@ -7,8 +7,8 @@
 * leaves 0.47 V at the signal's peak.
 * One instance serves every core on cq. At most one channel of the interleaved version tracks
 * at a time and together they track half of each master period, so the cores' Q1 currents
-* sum to the single channel's 50 % waveform and cq sits at the same level at every corner,
-* slow_cold included, where the single channel keeps Q1 at 1.38 V.
+* sum to the single channel's 50 % waveform and cq sits at the same level. At slow_cold, where
+* V_BE is largest and the hold-to-track dip deepest, four cores in turn keep Q1 at 1.32 V.
 XRQ vcc cq gnd rppd w=10u l=1.7u   $ 51 ohm
 XRBp cq gnd gnd rppd w=0.5u l=7.5u   $ 4.0 k, 0.74 mA
 XRBn cq gnd gnd rppd w=0.5u l=7.5u

@@ -345,14 +345,14 @@ def test_sfdr_fails_when_the_held_value_does_not_move(tmp_path, capsys):
     assert "does not move" in err
 
 
-@pytest.mark.parametrize("node", ["v(xdut.holdn)", "v(inn)"])
-def test_sfdr_fails_without_a_node_of_the_read_feedthrough(tmp_path, capsys, node):
+@pytest.mark.parametrize("node", ["v(xdut.holdn)", "v(inn)", "v(xdut.xef.vcas)", "v(xdut.foln)"])
+def test_sfdr_fails_without_a_node(tmp_path, capsys, node):
     write_sfdr(tmp_path)
     plot = post.read_plot(tmp_path / "sfdr.raw")
     write_raw(tmp_path / "sfdr.raw", [(name, plot[name]) for name in plot.names if name != node])
     code, out, err = run(tmp_path, "sfdr", capsys)
     assert code != 0 and out == ""
-    assert node in err
+    assert node[2:-1] in err
 
 
 def test_sfdr_fails_on_a_garbled_time_axis(tmp_path, capsys):
@@ -431,16 +431,6 @@ def test_sfdr_fails_without_an_efdiff_device(tmp_path, capsys, line, device):
     code, out, err = run(tmp_path, "sfdr", capsys)
     assert code != 0 and out == ""
     assert "yields no HBT" in err and device in err
-
-
-@pytest.mark.parametrize("node", ["v(xdut.xef.vcas)", "v(xdut.foln)"])
-def test_sfdr_fails_without_an_efdiff_node(tmp_path, capsys, node):
-    write_sfdr(tmp_path)
-    plot = post.read_plot(tmp_path / "sfdr.raw")
-    write_raw(tmp_path / "sfdr.raw", [(name, plot[name]) for name in plot.names if name != node])
-    code, out, err = run(tmp_path, "sfdr", capsys)
-    assert code != 0 and out == ""
-    assert node[2:-1] in err
 
 
 @pytest.mark.parametrize("device", ["XQ5n", "XQDp", "XQ2"])
@@ -1091,22 +1081,16 @@ def test_duty_fails_on_a_wrong_phase_order(tmp_path, capsys, offsets, message):
     assert message in err
 
 
-def test_duty_fails_without_a_channel(tmp_path, capsys):
+@pytest.mark.parametrize("file, line, message", [
+    ("run.sp", "xch2 bufp2 bufn2 cq2 vcc 0 duty_channel\n", "no HBT xch2.xcore.xq1p"),
+    ("cells.spice", "XQ1n cq inn holdn gnd npn13g2 nx=6\n", "no HBT xch0.xcore.xq1n")])
+def test_duty_fails_without_a_channel_or_a_follower(tmp_path, capsys, file, line, message):
     write_duty(tmp_path)
-    deck = tmp_path / "run.sp"
-    deck.write_text(deck.read_text().replace("xch2 bufp2 bufn2 cq2 vcc 0 duty_channel\n", ""))
+    netlist = tmp_path / file
+    netlist.write_text(netlist.read_text().replace(line, ""))
     code, out, err = run(tmp_path, "duty", capsys)
     assert code != 0 and out == ""
-    assert "no HBT xch2.xcore.xq1p" in err
-
-
-def test_duty_fails_without_a_follower(tmp_path, capsys):
-    write_duty(tmp_path)
-    cells = tmp_path / "cells.spice"
-    cells.write_text(cells.read_text().replace("XQ1n cq inn holdn gnd npn13g2 nx=6\n", ""))
-    code, out, err = run(tmp_path, "duty", capsys)
-    assert code != 0 and out == ""
-    assert "no HBT xch0.xcore.xq1n" in err
+    assert message in err
 
 
 @pytest.mark.parametrize("vector", ["v(cq)", "v(cq3)", "v(xch2.ckp)"])

@@ -5,7 +5,9 @@
 XMD iref iref gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
 
 * vbn filter
-* The diode's own noise would reach every tail at once, so we low-pass it at about 22 MHz.
+* XRF and the gate capacitance on vbn (XCF and, in the top level, every tail mirror's gate)
+* low-pass filter the line, so the diode's noise does not reach every tail at once. The tail
+* gates make the corner far lower than XRF into XCF alone, so vbn settles slowly at power-up.
 XRF iref vbn gnd rppd w=1u l=20u
 XCF vbn gnd cap_cmim w=30u l=30u
 .ends ronhold_bias

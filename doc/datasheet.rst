@@ -73,8 +73,10 @@ ronhold_clktree
 
 ronhold_bias
    A diode-connected sg13_hv_nmos takes the 100 uA reference, and every tail mirrors it in
-   fingers of 100 uA. The vbn line is low-pass filtered at about 22 MHz so that the diode's
-   noise does not reach every tail at once.
+   fingers of 100 uA. XRF and the tails' own gate capacitance low-pass filter the vbn line,
+   so the diode's noise does not reach every tail at once. Every tail mirror's gate in the
+   top level hangs on that line, so its corner lies far below that of the bias cell alone,
+   and vbn settles slowly (see Operating conditions).
 
 Ports
 -----
@@ -108,8 +110,8 @@ Ports
    * - outp, outn
      - output
      - near 1.63 V under vcc
-     - Held signal to four comparator input pairs. The top level already carries 30 fF of
-       estimated wire on each output.
+     - Held signal to four comparator input pairs. outp - outn is inverted with respect to
+       inp - inn. The top level already carries 30 fF of estimated wire on each output.
    * - vbn
      - output
      - tail-mirror gate voltage
@@ -189,6 +191,10 @@ same conditions.
    * - Read instant
      - Each held sample is read 47.5 ps after the pins' track-to-hold clock crossing. The delay
        comes from the read-delay sweep recorded in the Results document.
+
+After power-up, or after iref arrives, the tail bias settles slowly through the vbn filter,
+and held samples are valid only once it has settled. Every testbench above starts from the
+settled operating point; no testbench of the project measures this settling time.
 
 Trim procedure
 --------------
@@ -271,11 +277,12 @@ Results
 -------
 
 Every row of the specification is met at every corner and under mismatch, with the drawn core
-extracted, and the model's SFDR lies within 2.2 dB of the transistors' at every corner. The
-rows below the model's are the stretch targets and the project's own. The bandwidth stretch
-target is missed at slow_hot, and the project's acq row (the first held sample after a
-full-scale step, within 1 % of its settled value) is missed at slow_hot and fast_hot. Three
-attempts on acq are recorded in the Acquisition attempts document.
+extracted, and the model row compares the model's SFDR with the transistors' at each corner.
+The rows below the model's are the stretch targets, which do not gate, and the project's own
+rows. The table's Status column gives each row's verdict, and ``signoff/pending``, which CI
+prints, gives the reason for every row that is pending. The attempts on the project's acq row
+(the first held sample after a full-scale step, within 1 % of its settled value) are recorded
+in the Acquisition attempts document.
 
 .. results table begins (written by scripts/results_table.py)
 

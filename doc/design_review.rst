@@ -465,3 +465,22 @@ version, which is not built yet:
      - Open for the interleaved version: the divider's reset state and the start-up must not
        leave all four channels holding for long.
      - The interleaved start-up bench, once built; ``ti4_idle_vce`` in ``signoff/pending``.
+
+One more case came from reading the datasheet against the top level:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The datasheet gave vbn's filter corner from the bias cell alone, where every tail gate
+       in the top level lowers it, said nothing of power-up settling or the outputs'
+       inversion, and its Results paragraph disagreed with its table.
+     - low
+     - Documents corrected; the settling time is stated as unmeasured.
+     - Not covered by a bench; the datasheet's Results paragraph now names no figures.

@@ -124,7 +124,7 @@ not use.
 | ckinp, ckinn | input | 10 GHz, 400 mVpp differential at the pins, terminated by 50 ohm to vcc |
 | iref | input | 100 uA into the pin |
 | trim0..trim3 | input | static code, 0 or vcc |
-| outp, outn | output | to four comparator input pairs and 30 fF of wire |
+| outp, outn | output | to four comparator input pairs and 30 fF of wire; outp - outn is inverted with respect to inp - inn |
 | vbn | output | tail bias, for the comparator pairs |
 | vcc, gnd | supply | 3.3 V +-5 % |
 

@@ -478,9 +478,8 @@ One more case came from reading the datasheet against the top level:
      - Fix
      - Covered by
    * - 42
-     - The datasheet gave vbn's filter corner from the bias cell alone, where every tail gate
-       in the top level lowers it, said nothing of power-up settling or the outputs'
-       inversion, and its Results paragraph disagreed with its table.
+     - The datasheet took vbn's filter corner from the bias cell alone, omitted power-up
+       settling and the outputs' inversion, and contradicted its own table.
      - low
-     - Documents corrected; the settling time is stated as unmeasured.
-     - Not covered by a bench; the datasheet's Results paragraph now names no figures.
+     - Documents corrected.
+     - No bench.

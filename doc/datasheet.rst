@@ -73,10 +73,10 @@ ronhold_clktree
 
 ronhold_bias
    A diode-connected sg13_hv_nmos takes the 100 uA reference, and every tail mirrors it in
-   fingers of 100 uA. XRF and the tails' own gate capacitance low-pass filter the vbn line,
-   so the diode's noise does not reach every tail at once. Every tail mirror's gate in the
-   top level hangs on that line, so its corner lies far below that of the bias cell alone,
-   and vbn settles slowly (see Operating conditions).
+   fingers of 100 uA. XRF, with XCF and the gates of every tail mirror in the top level,
+   low-pass filters the vbn line so that the diode's noise does not reach every tail at once.
+   The tail gates put its corner far below that of the bias cell alone, so vbn settles slowly
+   (see Operating conditions).
 
 Ports
 -----

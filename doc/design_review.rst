@@ -483,3 +483,22 @@ One more case came from reading the datasheet against the top level:
      - low
      - Documents corrected.
      - No bench.
+
+One more case came from a check of the drawn core against the kit's rules outside signoff:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - A crossing link ran 0.22 um from the lagged feed on Metal4, beside 0.4 um lines over a
+       1.9 um run, against the kit's 0.24 um (M4.e); signoff's DRC, running the kit's deck,
+       reported no error.
+     - low
+     - Both crossing links moved up by 0.02 um.
+     - ``tests/test_layout.py``, with the space planted back in a copy.

@@ -277,3 +277,11 @@ Four-channel duty bench over its hour
    1 ns and the three to four times slowdown seen before, but the extracted cores ran five to
    eight times slower. A 97-frame run showed Q1's peak within 0.6 mV after 24 frames, so the
    settling was cut to 24 and the corners took 43 to 64 CPU-minutes.
+
+Crossing link 0.22 um from the lagged feed on Metal4
+   The first crossing link ran 0.22 um from the lagged feed, two 0.4 um Metal4 lines beside each
+   other for 1.9 um, where the kit asks 0.24 um beside lines wider than 0.39 um (M4.e). The kit's
+   deck checks that rule as a shielded separation between the layer and its own wide part, so it
+   reported nothing, and signoff's DRC passed. Both crossing links moved up by 0.02 um, to a
+   0.64 um pitch, and ``tests/test_layout.py`` checks the wide-line space rules of Metal1 to
+   Metal5 on the drawn core unshielded.

@@ -161,7 +161,9 @@ CQ_PORT_WIDTH = 6.0     # TopMetal1 tongue from XCQ's top plate down to the bott
 # through that half's lag
 DRIVER_Y = 28.2
 QD_X = 5.0
-FEED_Y, CROSS_A_Y, CROSS_B_Y, DRIVE_Y = 25.2, 25.82, 26.46, 27.06
+# the Metal4 runs at FEED_Y, CROSS_A_Y and CROSS_B_Y are 0.4 um wide on a 0.64 um pitch: 0.24 um
+# of space, which lines wider than 0.39 um need beside a run of more than 1 um (M4.e)
+FEED_Y, CROSS_A_Y, CROSS_B_Y, DRIVE_Y = 25.2, 25.84, 26.48, 27.06
 IN_END, DRIVE_END = 1.5, 3.0
 DRIVE_RUN_Y = 30.1      # driver emitter out to the switches and the mirror on Metal4
 PORT_X = 17.5           # port line up from the bottom edge on Metal5

@@ -135,7 +135,7 @@ not use.
 | circuits | one SPICE subcircuit a block, and `ronhold_top.spice`, which wires them with wire loads |
 | benches | ngspice testbenches, one a figure |
 | ronhold | the measurements, one function a figure, run after each bench |
-| tests | pytest cases on synthetic waveforms, and the planted faults |
+| tests | pytest cases on synthetic waveforms, the wide-line space check of the drawn core, and the planted faults |
 | layout | the drawn core (`ronhold_core.py`, klayout.db and the kit's PCells) and its picture |
 | model | the real-number model and its testbench |
 | scripts | the trim and read-delay sweeps, the model spectra, the datasheet's plots and the results tables |

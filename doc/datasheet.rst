@@ -247,12 +247,12 @@ figure, whose null lies three to five codes lower.
 
 .. feedthrough table begins (written by scripts/results_table.py)
 
-Hold-mode feedthrough of a full-scale 4.84375 GHz tone at the outputs, from the holdft bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-21, verdict OPEN, with the core extracted.
+Hold-mode feedthrough of a full-scale 4.84375 GHz tone at the outputs, from the holdft bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-24, verdict OPEN, with the core extracted.
 
 ========= ========= =================
 Corner    Code 0 dB Committed code dB
 ========= ========= =================
-tt        -29.7     -48.7
+tt        -29.7     -48.8
 slow_cold -29.1     -46.0
 slow_hot  -29.5     -44.2
 fast_hot  -30.6     -45.0
@@ -286,7 +286,7 @@ in the Acquisition attempts document.
 
 .. results table begins (written by scripts/results_table.py)
 
-From `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-21, verdict OPEN. Every transistor figure runs with ronhold_core drawn and extracted (capacitance only) and the other blocks from their schematics with estimated wire loads. Mismatch runs are at tt with fixed seeds.
+From `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-24, verdict OPEN. Every transistor figure runs with ronhold_core drawn and extracted (capacitance only) and the other blocks from their schematics with estimated wire loads. Mismatch runs are at tt with fixed seeds.
 
 ==================== ========= ====== ========= ======== ======== ==================== =================== ========================
 Row                  Limit     tt     slow_cold slow_hot fast_hot Mismatch             Status              Source
@@ -296,23 +296,23 @@ function             >= 30 dB  46.73  51.52     52.28    45.78    -             
 track_bw             >= 12 GHz 21.88  18.44     16.72    25.15    -                    met                 extracted core
 sfdr                 >= 38 dB  55.26  56.72     52.48    52.49    -                    met                 extracted core
 sfdr_mismatch        >= 38 dB  -      -         -        -        53.13 (worst of 5)   met                 extracted core
-holdft               <= -34 dB -48.71 -46       -44.2    -45.03   -                    met                 extracted core
-holdft_mismatch      <= -34 dB -      -         -        -        -43.31 (worst of 10) met                 extracted core
+holdft               <= -34 dB -48.75 -46.03    -44.23   -45.05   -                    met                 extracted core
+holdft_mismatch      <= -34 dB -      -         -        -        -43.32 (worst of 10) met                 extracted core
 droop                <= 3 mV   1.48   1.31      1.31     1.412    -                    met                 extracted core
 s11                  <= -10 dB -13.61 -11.88    -11.88   -15.91   -                    met                 extracted core
 noise                <= 450 uV 325.6  328.2     407.7    344.5    -                    met                 extracted core
 power                <= 350 mW 334.2  -         -        -        -                    met                 extracted core
 vce                  <= 1.5 V  -      -         -        1.345    -                    met                 extracted core
 stability            <= 15 %   0.1235 0.1048    0.1303   0.1578   -                    met                 extracted core
-model                <= 3 dB   0.1254 0.4936    1.184    0.4671   -                    met                 model and extracted core
+model                <= 3 dB   0.1261 0.4943    1.184    0.4674   -                    met                 model and extracted core
 sfdr_stretch         >= 44 dB  55.26  56.72     52.48    52.49    -                    stretch, not gating extracted core
 track_bw_stretch     >= 16 GHz 21.88  18.44     16.72    25.15    -                    stretch, not gating extracted core
 q1_off_margin        >= 0.35 V 0.5728 0.5957    0.6288   0.5331   -                    met                 extracted core
 q1_off_margin_trough >= 0.35 V 0.539  0.5546    0.5814   0.5234   -                    met                 extracted core
-ft_read              <= -34 dB -38.15 -36.62    -35.87   -40.53   -                    met                 extracted core
-ft_read_mismatch     <= -34 dB -      -         -        -        -36.48 (worst of 5)  met                 extracted core
+ft_read              <= -34 dB -38.16 -36.63    -35.88   -40.54   -                    met                 extracted core
+ft_read_mismatch     <= -34 dB -      -         -        -        -36.49 (worst of 5)  met                 extracted core
 vce_every_corner     <= 1.5 V  1.369  1.383     1.281    1.345    -                    met                 extracted core
-acq                  <= 1 %    1.386  0.8334    0.1094   1.273    -                    pending             extracted core
+acq                  <= 1 %    1.386  0.8334    0.1093   1.273    -                    pending             extracted core
 ==================== ========= ====== ========= ======== ======== ==================== =================== ========================
 
 .. results table ends
@@ -375,28 +375,28 @@ there by design; at the hold nodes and the outputs they agree within about 1 dB.
 
 .. model table begins (written by scripts/results_table.py)
 
-The model bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-21, verdict OPEN, at every corner with the core extracted. The HD3 figures are at full scale and 4.84375 GHz, inbuf and efdiff each for the block alone, outbuf as its fitted term at the hold nodes' amplitude.
+The model bench of `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-24, verdict OPEN, at every corner with the core extracted. The HD3 figures are at full scale and 4.84375 GHz, inbuf and efdiff each for the block alone, outbuf as its fitted term at the hold nodes' amplitude.
 
 ======================================= ====== ========= ======== ========
 Figure                                  tt     slow_cold slow_hot fast_hot
 ======================================= ====== ========= ======== ========
 Model SFDR dB                           55.39  57.22     53.66    52.95
 Transistor SFDR dB                      55.26  56.72     52.48    52.49
-Difference dB                           0.1254 0.4936    1.184    0.4671
+Difference dB                           0.1261 0.4943    1.184    0.4674
 Model SFDR, noise on, dB                57.9   57.87     55.99    56.11
 Two-pole bandwidth GHz                  26.81  25.12     22       27.49
 Two-pole Q                              0.67   0.6501    0.6597   0.6922
 inbuf HD3 dBc                           -59.5  -59.34    -58.26   -59.43
 efdiff HD3 dBc                          -67.72 -69.16    -67.77   -65.5
-outbuf HD3 dBc                          -65.93 -71.23    -68.8    -62
+outbuf HD3 dBc                          -65.93 -71.23    -68.8    -62.01
 outbuf HD3 degrees                      172.4  149.6     157.5    176.9
 I_T1 mA                                 6.045  5.718     5.845    6.371
 C_H fF                                  315.9  342.7     343.6    289.2
 Equation (4) HD3 dBc                    -79.01 -76.63    -74.9    -81.09
 Followers HD3 dBc                       -78.67 -76.3     -74.61   -80.76
-Track-to-hold HD3 dBc                   -62.16 -59.15    -53.09   -57.75
-Feedthrough, code 0, dB                 -29.61 -29.05    -29.39   -30.51
-Feedthrough line at the code, dB        -40.34 -38.61    -37.97   -41.1
+Track-to-hold HD3 dBc                   -62.17 -59.15    -53.09   -57.75
+Feedthrough, code 0, dB                 -29.6  -29.05    -29.39   -30.51
+Feedthrough line at the code, dB        -40.35 -38.62    -37.98   -41.12
 Feedthrough, code 15, dB                -27.93 -28.94    -29.09   -26.96
 Droop mV in 50 ps                       1.414  1.625     2.848    1.324
 Held noise uV rms                       500.8  502.5     599.2    521.8
@@ -413,7 +413,7 @@ Record HD3 at the hold nodes, degrees   215.7  234.2     251      224.9
 Model HD3 at the hold nodes, dBc        -57.83 -57.94    -53.85   -55.65
 Model HD3 at the hold nodes, degrees    204.2  219.6     244.4    219.4
 Record HD3 at the outputs, dBc          -55.26 -56.72    -52.48   -52.49
-Record HD3 at the outputs, degrees      203.5  222.5     239.2    209.8
+Record HD3 at the outputs, degrees      203.5  222.4     239.2    209.8
 Model HD3 at the outputs, dBc           -55.39 -57.22    -53.66   -52.95
 Model HD3 at the outputs, degrees       195.7  209.2     234.9    206.5
 ======================================= ====== ========= ======== ========
@@ -469,8 +469,11 @@ cap_cmim units whose plates are both tied to gnd. The cascode bias, the shared c
 capacitor and the trim buffers sit in a column on the axis.
 
 The core sign-off run recorded in the Results document gives an area of 146.8 um x 58.9 um,
-zero DRC errors in the kit's deck and an LVS match of 93 devices and 16 ports, cq among them. In the whole-IP sign-off every testbench simulates this core extracted with
-capacitance only, and the other blocks from their schematics with estimated wire loads.
+zero DRC errors in the kit's deck and an LVS match of 93 devices and 16 ports, cq among them.
+The kit's wide-line space rules, which its deck checks shielded, are also checked unshielded on
+Metal1 to Metal5 (``tests/test_layout.py``), and the same run found no breach. In the whole-IP
+sign-off every testbench simulates this core extracted with capacitance only, and the other
+blocks from their schematics with estimated wire loads.
 
 .. image:: ronhold_core_layout.png
    :width: 100%

@@ -32,29 +32,29 @@ can share one (`make duty`).
 | track_bw | >= 12 GHz | 21.88 | 18.44 | 16.72 | 25.15 |  | met |
 | sfdr | >= 38 dB | 55.26 | 56.72 | 52.48 | 52.49 |  | met |
 | sfdr_mismatch | >= 38 dB |  |  |  |  | 53.13 (worst of 5) | met |
-| holdft | <= -34 dB | -48.71 | -46 | -44.2 | -45.03 |  | met |
-| holdft_mismatch | <= -34 dB |  |  |  |  | -43.31 (worst of 10) | met |
+| holdft | <= -34 dB | -48.75 | -46.03 | -44.23 | -45.05 |  | met |
+| holdft_mismatch | <= -34 dB |  |  |  |  | -43.32 (worst of 10) | met |
 | droop | <= 3 mV | 1.48 | 1.31 | 1.31 | 1.412 |  | met |
 | s11 | <= -10 dB | -13.61 | -11.88 | -11.88 | -15.91 |  | met |
 | noise | <= 450 uV | 325.6 | 328.2 | 407.7 | 344.5 |  | met |
 | power | <= 350 mW | 334.2 |  |  |  |  | met |
 | vce | <= 1.5 V |  |  |  | 1.345 |  | met |
 | stability | <= 15 % | 0.1235 | 0.1048 | 0.1303 | 0.1578 |  | met |
-| model | <= 3 dB | 0.1254 | 0.4936 | 1.184 | 0.4671 |  | met |
+| model | <= 3 dB | 0.1261 | 0.4943 | 1.184 | 0.4674 |  | met |
 | sfdr_stretch | >= 44 dB | 55.26 | 56.72 | 52.48 | 52.49 |  | stretch, not gating |
 | track_bw_stretch | >= 16 GHz | 21.88 | 18.44 | 16.72 | 25.15 |  | stretch, not gating |
 | q1_off_margin | >= 0.35 V | 0.5728 | 0.5957 | 0.6288 | 0.5331 |  | met |
 | q1_off_margin_trough | >= 0.35 V | 0.539 | 0.5546 | 0.5814 | 0.5234 |  | met |
-| ft_read | <= -34 dB | -38.15 | -36.62 | -35.87 | -40.53 |  | met |
-| ft_read_mismatch | <= -34 dB |  |  |  |  | -36.48 (worst of 5) | met |
+| ft_read | <= -34 dB | -38.16 | -36.63 | -35.88 | -40.54 |  | met |
+| ft_read_mismatch | <= -34 dB |  |  |  |  | -36.49 (worst of 5) | met |
 | vce_every_corner | <= 1.5 V | 1.369 | 1.383 | 1.281 | 1.345 |  | met |
-| acq | <= 1 % | 1.386 | 0.8334 | 0.1094 | 1.273 |  | pending |
+| acq | <= 1 % | 1.386 | 0.8334 | 0.1093 | 1.273 |  | pending |
 
-Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-21, verdict OPEN. Every row runs with ronhold_core drawn and extracted (capacitance only) and the other blocks from their schematics with estimated wire loads; s11, which the specification asks on the schematic, runs the same way. Rows below the specification's are the project's own.
+Run: `signoff run signoff/ronhold.toml` (signoff 1.6c) on 2026-12-24, verdict OPEN. Every row runs with ronhold_core drawn and extracted (capacitance only) and the other blocks from their schematics with estimated wire loads; s11, which the specification asks on the schematic, runs the same way. Rows below the specification's are the project's own.
 <!-- results table ends -->
 
-The table is the sign-off run of the clean-clone `.ci/run` of 2026-12-21 (the Results document
-has its time). Rows marked pending are listed with their reasons in `signoff/pending`, which CI
+The table is the sign-off run of the clean-clone `.ci/run` of commit ed90ee5 on 2026-12-24 (the
+Results document has its time). Rows marked pending are listed with their reasons in `signoff/pending`, which CI
 prints. The
 project's acq row is missed at tt and fast_hot (the Acquisition attempts document has four
 attempts). The project's ft_read rows hold the feedthrough at the read instant of the running
@@ -66,9 +66,12 @@ bench stopped referring it to 10 MHz, where self-heating leaves a sag of about 0
 
 `signoff run signoff/ronhold_core.toml` holds the drawn core alone to zero DRC errors, an LVS
 match and its hold-mode feedthrough row (core_holdft), with the other blocks from their
-schematics around it. Its last run (the same clean-clone `.ci/run`, 2026-12-21) gave SIGNOFF
-PASS: zero DRC errors, an LVS match of 93 devices and 16 ports, core_holdft between -48.5 dB (tt) and -44.0 dB (slow_hot), and the planted
-layout fault caught. The layout (146.8 um x 58.9 um) is in `doc/ronhold_core_layout.png`,
+schematics around it. Its last run (the same clean-clone `.ci/run`) gave SIGNOFF PASS: zero
+DRC errors, an LVS match of 93 devices and 16 ports, core_holdft between -48.5 dB (tt) and
+-44.0 dB (slow_hot), and the planted layout fault caught. The kit's deck checks its wide-line
+space rules shielded and can miss a narrow space beside a wide line, so `tests/test_layout.py`
+checks them (M1.e, M1.f, Mn.e, Mn.f) unshielded on Metal1 to Metal5 of the drawn core, and on a
+copy with a planted 0.22 um Metal4 space, which it finds; in that run it found none on the core. The layout (146.8 um x 58.9 um) is in `doc/ronhold_core_layout.png`,
 and the Results document has the crossed corners, the trim and read-delay sweeps and the run
 times.
 

@@ -1,8 +1,8 @@
 """The kit's wide-line space rules on the drawn core, unshielded (see tests/wide_space.py).
 
-signoff's DRC runs the kit's deck, whose M4.e check left a 0.22 um space between two 0.4 um
-Metal4 lines unreported; this test runs those rules on the core that `make layout` draws, and on
-a copy with that space planted back, which it must find.
+The kit's deck, which signoff's DRC runs, does not report a 0.22 um space between two 0.4 um
+Metal4 lines (M4.e asks 0.24 um). This test runs those rules on the core that `make layout`
+draws, and on a copy with that space planted, which it must find.
 """
 import os
 import shutil

@@ -2,9 +2,10 @@
 # The kit's wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) on Metal1 to Metal5 of the drawn core:
 # a line wider than W (the part that survives sizing by -W/2 and back) needs space S beside
 # every other Metal shape over a parallel run of more than L. The kit's deck checks each
-# rule as a shielded separation between the layer and its own wide part, where the wide line's
-# own edge lies on top of the one it is measured from, so a pair between two lines can go
-# unreported; here the separation is unshielded. Prints one line per rule and metal:
+# rule as a shielded separation between the layer and its own wide part; there the wide line's
+# edge in the layer lies on its edge in the wide part and shields the pair, so a narrow space
+# between two lines goes unreported. Here the separation is unshielded. Prints one line per
+# rule and metal:
 #   RULE count [x,y ...]
 import json
 
